@@ -1,0 +1,126 @@
+"""Figures that the benches print, from the waveforms their decks write."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rawcapcount import measure
+from rawcapcount.measure import MeasureError
+
+# As the ring deck spells them in its file names
+RAILS = ("1.6", "1.4", "1.2", "1.0", "0.9", "0.8", "0.7", "0.6", "0.5")
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# RING
+
+def ring_at_vdd(waves, vdd):
+    """(fmax_mhz, started) of the run with the rail at VDD."""
+    time, clock = measure.column(waves, "time"), measure.column(waves, "v(clk_ring)")
+    rises = measure.crossings(time, clock, vdd / 2, "rise", hysteresis=0.2 * vdd)
+    if len(rises) < 5:
+        return math.nan, 0
+    low, high = measure.swing(clock, int(np.searchsorted(time, rises[1])))
+    started = int(low < 0.1 * vdd and high > 0.9 * vdd)
+    return measure.fastest_frequency(rises, skip=2) / 1e6, started
+
+
+def held_rail_period(waves, vdd):
+    """Mean period at a held rail, skipping the first two rises; nan where fewer than four rises came."""
+    time, clock = measure.column(waves, "time"), measure.column(waves, "v(clk_ring)")
+    rises = measure.crossings(time, clock, vdd / 2, "rise", hysteresis=0.2 * vdd)
+    if len(rises) < 4:
+        return math.nan
+    return measure.mean_period(rises, skip=2)
+
+
+def ring(folder, vdd):
+    fmax, started = ring_at_vdd(measure.read_wrdata(folder / "ring_0"), vdd)
+    show("fmax_mhz", fmax)
+    show("started", started)
+    for rail in RAILS:
+        if float(rail) > vdd:
+            continue
+        period = held_rail_period(measure.read_wrdata(folder / f"ring_{rail}"), vdd)
+        label = f"{float(rail):.2f}".replace(".", "p")
+        if math.isnan(period):
+            print(f"* no clk_ring period at a held rail of {rail} V: fewer than four rises in the window")
+        else:
+            show(f"period_ns_{label}", period * 1e9)
+
+
+# CONVERT
+
+def conversion(waves, vdd, begin, end):
+    """Figures of the conversion whose comparator reset is released at begin; end bounds its window."""
+    time = measure.column(waves, "time")
+    level, band = vdd / 2, 0.2 * vdd
+
+    def edges(name, edge="rise"):
+        found = measure.crossings(time, measure.column(waves, name), level, edge, band)
+        return found[(found > begin) & (found <= end)]
+
+    finishes, readies = edges("v(finish)"), edges("v(ready)")
+    result = {"finish_edges": len(finishes)}
+    if len(finishes) == 0 or len(readies) == 0:
+        return result | {"ready": 0}
+    latched = readies[0] + 20e-9
+    bits = [measure.value_at(time, measure.column(waves, f"v(code{bit})"), latched) for bit in range(16)]
+    code = measure.bits_to_code(bits, level)
+    counted = measure.count_edges(edges("v(clk_ring)"), begin, readies[0])
+    error = measure.value_at(time, measure.column(waves, "v(error)"), latched) > level
+    result |= {
+        "code": code,
+        "counted_rises": counted,
+        "code_parity": code % 2,
+        "vstop": measure.value_at(time, measure.column(waves, "v(pad)"), finishes[0]),
+        "vring_stop": measure.value_at(time, measure.column(waves, "v(xdut.vring)"), finishes[0]),
+        "error": int(error),
+        "ready": int(readies[0] > finishes[0] and code == counted and not error),
+    }
+    ring_on = edges("v(ring_en)")
+    if len(ring_on):
+        result["run_us"] = (finishes[0] - ring_on[0]) * 1e6
+    return result
+
+
+def convert(folder, vdd):
+    waves = measure.read_wrdata(folder / "convert")
+    releases = measure.crossings(measure.column(waves, "time"), measure.column(waves, "v(tc_rst_n)"), vdd / 2, "rise", 0.2 * vdd)
+    if len(releases) != 2:
+        raise MeasureError(f"expected two comparator releases (one a conversion), found {len(releases)}")
+    end = measure.column(waves, "time")[-1]
+    first = conversion(waves, vdd, releases[0], releases[1])
+    second = conversion(waves, vdd, releases[1], end)
+    for name, value in first.items():
+        show(name, value)
+    for name, value in second.items():
+        show(f"{name}_22p", value)
+    if first["ready"] and second["ready"]:
+        show("code_rise", second["code"] - first["code"])
+    else:
+        print("* code_rise not printed: a conversion did not end with ready")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["ring", "convert"])
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--vdd", type=float, required=True)
+    args = parser.parse_args(argv)
+    try:
+        {"ring": ring, "convert": convert}[args.bench](args.folder, args.vdd)
+    except MeasureError as error:
+        print(f"Error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

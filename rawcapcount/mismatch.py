@@ -1,0 +1,128 @@
+"""Shift of the stop voltage by mismatch: where the held-rail ring period meets the sample's own t_R."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rawcapcount import measure
+from rawcapcount.measure import MeasureError
+
+RAILS = (0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20)
+EXPIRY_RAIL = 0.6  # slow enough at every corner that the first ph-low period outlasts t_R
+
+DECK = """mismatch {label}
+.include "{header}"
+{extra}
+.include "{netlist}"
+.include "{cells}"
+.param vdd={vdd}
+.param rail={first}
+.param run_tc=0
+
+* SUPPLIES AND CONTROLS
+vvdd vdd 0 {{vdd}}
+vvring vring 0 {{rail}}
+ven en_src 0 pwl(0 0 2n 0 2.1n {{vdd}})
+xen en_src 0 0 vdd vdd ring_en sky130_fd_sc_hd__buf_2
+vrst rst_src 0 pwl(0 0 1n 0 1.1n {{run_tc*vdd}})
+xrst rst_src 0 0 vdd vdd tc_rst_n sky130_fd_sc_hd__buf_2
+vtrim trim_src 0 0
+xtrim trim_src 0 0 vdd vdd trim_n sky130_fd_sc_hd__inv_2
+
+* DEVICE AND COUNTER CLOCK LOAD
+xcore vdd 0 vring ring_en tc_rst_n 0 0 trim_n clk_ring finish rcc_core
+xload clk_ring 0 0 vdd vdd clk_tree sky130_fd_sc_hd__clkbuf_4
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk_ring) v(xcore.ph) v(xcore.ref)
+{sweep}
+* REFERENCE EXPIRY
+alterparam rail = {expiry}
+alterparam run_tc = 1
+reset
+tran 0.5n {expiry_stop}
+wrdata {folder}/{label}_expiry v(clk_ring) v(xcore.ph) v(xcore.ref)
+quit
+.endc
+.end
+"""
+
+SWEEP = """alterparam rail = {rail}
+reset
+tran {step} {stop}
+wrdata {folder}/{label}_rail_{rail:.2f} v(clk_ring)
+"""
+
+
+def window(rail):
+    """Transient long enough for six periods at ss, 0 C at this held rail."""
+    return max(150e-9, 600e-9 * math.exp(9.2 * (1.0 - rail)))
+
+
+def deck(label, folder, vdd, header, netlist, nominal):
+    sweep = "".join(SWEEP.format(rail=rail, step=f"{window(rail) / 4000:.4g}", stop=f"{window(rail):.4g}", folder=folder, label=label) for rail in RAILS)
+    cells = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    # The last .param wins, so this turns the sample's mismatch off for the nominal run.
+    extra = ".param mc_mm_switch=0" if nominal else ""
+    return DECK.format(label=label, header=header, extra=extra, netlist=netlist, cells=cells, vdd=vdd, first=RAILS[0],
+                       sweep=sweep, expiry=EXPIRY_RAIL, expiry_stop="3u", folder=folder)
+
+
+def crossing(folder, label, vdd):
+    """Rail voltage where the held-rail period equals t_R, both from this run."""
+    expiry = measure.read_wrdata(folder / f"{label}_expiry")
+    time = measure.column(expiry, "time")
+    ph_falls = measure.crossings(time, measure.column(expiry, "v(xcore.ph)"), vdd / 2, "fall", 0.2 * vdd)
+    ref_rises = measure.crossings(time, measure.column(expiry, "v(xcore.ref)"), vdd / 2, "rise", 0.2 * vdd)
+    if len(ph_falls) == 0 or len(ref_rises) == 0:
+        raise MeasureError(f"{label}: no reference expiry at a held rail of {EXPIRY_RAIL} V")
+    t_ref = ref_rises[0] - ph_falls[ph_falls < ref_rises[0]][-1]
+    rails, periods = [], []
+    for rail in RAILS:
+        waves = measure.read_wrdata(folder / f"{label}_rail_{rail:.2f}")
+        rises = measure.crossings(measure.column(waves, "time"), measure.column(waves, "v(clk_ring)"), vdd / 2, "rise", 0.2 * vdd)
+        if len(rises) >= 4:
+            rails.append(rail)
+            periods.append(measure.mean_period(rises, skip=2))
+    # The period falls roughly exponentially with the rail, so interpolate its logarithm.
+    return measure.level_crossing(rails, np.log(periods), math.log(t_ref)), t_ref
+
+
+def run(folder, label, text):
+    path = folder / f"{label}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
+    (folder / f"{label}.log").write_text(done.stdout + done.stderr)
+    failed = [line for line in (done.stdout + done.stderr).splitlines() if line.lower().startswith(("error", "fatal"))]
+    if done.returncode != 0 or failed:
+        raise MeasureError(f"ngspice failed on {path}: {failed[:2] or done.returncode}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    try:
+        run(folder, "sample", deck("sample", folder, vdd, header, netlist, nominal=False))
+        run(folder, "nominal", deck("nominal", folder, vdd, header, netlist, nominal=True))
+        v_sample, t_sample = crossing(folder, "sample", vdd)
+        v_nominal, t_nominal = crossing(folder, "nominal", vdd)
+    except MeasureError as error:
+        print(f"Error: {error}")
+        return 1
+    print(f"t_r_sample_ns = {t_sample * 1e9:.5g}")
+    print(f"t_r_nominal_ns = {t_nominal * 1e9:.5g}")
+    print(f"v_cross_sample_v = {v_sample:.6g}")
+    print(f"v_cross_nominal_v = {v_nominal:.6g}")
+    print(f"dv_cross_mv = {(v_sample - v_nominal) * 1e3:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

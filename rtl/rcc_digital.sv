@@ -1,0 +1,49 @@
+// Logic top: sequencer in the clk domain, counter on the ring clock.
+`timescale 1ns/1ps
+
+module rcc_digital (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        finish,
+    input  logic        clk_ring,
+    output logic        pre_n,
+    output logic        rel,
+    output logic        rel_n,
+    output logic        ring_en,
+    output logic        tc_rst_n,
+    output logic [15:0] code,
+    output logic        ready,
+    output logic        error
+);
+
+    logic        clr_n;
+    logic [15:0] count;
+    logic        sat;
+
+    rcc_seq sequencer (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (start),
+        .finish   (finish),
+        .count    (count),
+        .sat      (sat),
+        .pre_n    (pre_n),
+        .rel      (rel),
+        .rel_n    (rel_n),
+        .ring_en  (ring_en),
+        .tc_rst_n (tc_rst_n),
+        .clr_n    (clr_n),
+        .code     (code),
+        .ready    (ready),
+        .error    (error)
+    );
+
+    rcc_counter counter (
+        .clk_ring (clk_ring),
+        .clr_n    (clr_n),
+        .count    (count),
+        .sat      (sat)
+    );
+
+endmodule

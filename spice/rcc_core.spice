@@ -1,0 +1,20 @@
+.include ../build/xschem/rcc_ring.spice
+.include ../build/xschem/rcc_ls.spice
+.include ../build/xschem/rcc_ref.spice
+.include ../build/xschem/rcc_dff.spice
+.include ../build/xschem/rcc_inv.spice
+.include ../build/xschem/rcc_xor2.spice
+.include rcc_tc.spice
+
+.subckt rcc_core VDD VSS VRING RING_EN TC_RST_N TRIM0 TRIM1 TRIM2 CLK_RING FINISH
+xring VRING VSS RING_EN FINISH_N TAPA TAPB rcc_ring
+xls VDD VSS TAPA TAPB CLK_RING rcc_ls
+xref VDD VSS PH TRIM0 TRIM1 TRIM2 REF rcc_ref
+xtc VDD VSS CLK_RING REF TC_RST_N PH FINISH FINISH_N rcc_tc
+
+* ESTIMATED WIRE LOADS
+* CLK_RING runs from the level shifter to the comparator row and out to the counter
+cclk CLK_RING VSS 25f
+cfin FINISH_N VSS 3f
+cph PH VSS 3f
+.ends
