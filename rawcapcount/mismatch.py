@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +11,9 @@ import numpy as np
 
 from rawcapcount import measure
 from rawcapcount.measure import MeasureError
+
+# ngspice also prints a node named error in its operating point, in lower case
+FAILURE = re.compile(r"^\s*(Error\b|ERROR\b|Fatal\b)|simulation\(s\) aborted|Timestep too small")
 
 RAILS = (0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20)
 EXPIRY_RAIL = 0.6  # slow enough at every corner that the first ph-low period outlasts t_R
@@ -99,7 +103,7 @@ def run(folder, label, text):
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
     (folder / f"{label}.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in (done.stdout + done.stderr).splitlines() if line.lower().startswith(("error", "fatal"))]
+    failed = [line for line in (done.stdout + done.stderr).splitlines() if FAILURE.search(line)]
     if done.returncode != 0 or failed:
         raise MeasureError(f"ngspice failed on {path}: {failed[:2] or done.returncode}")
 

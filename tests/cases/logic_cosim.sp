@@ -42,12 +42,13 @@ vring2 ring_b ring_a PULSE(0 {vdd} {ring2} {edge} {edge} {ring_period/2-edge} {r
 vring3 ring_src ring_b PULSE(0 {vdd} {ring3} {edge} {edge} {ring_period/2-edge} {ring_period} {rises3})
 
 * INPUT DRIVERS
-rclk clk_src clk_in 100
+* clk drives its bridge without a kit buffer because the buffer's edges more than double
+* the time steps of the 4096-cycle watchdog run
+rclk clk_src clk 100
 rrst rst_src rst_in 100
 rstart start_src start_in 100
 rfinish finish_src finish_in 100
 rring ring_src ring_in 100
-xbclk clk_in vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 xbrst rst_in vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
 xbstart start_in vss vss vdd vdd start sky130_fd_sc_hd__buf_2
 xbfinish finish_in vss vss vdd vdd finish sky130_fd_sc_hd__buf_2
@@ -118,30 +119,41 @@ let given2 = mean(rising * (later gt 4u) * (later lt 415u)) * length(rising)
 let given3 = mean(rising * (later gt 415u)) * length(rising)
 
 * READ BACK
+* Each read is unset first and counted after, so a failed meas can neither leave
+* its last value in place nor let a case pass
 let codes = vector(3)
 let readies = vector(3)
 let errors = vector(3)
+let complete = vector(3)
 let case = 0
 foreach read 3.6u 414.9u 418.5u
+  unlet ready_bit error_bit
   let code = 0
   let weight = 1
+  let reads = 0
   foreach bit code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15
+    unlet level
     meas tran level find v($bit) at=$read
     let code = code + weight * (level gt 0.9)
+    let reads = reads + 1 + 0 * level
     let weight = weight * 2
   end
+  unlet ready_level error_level
   meas tran ready_level find v(ready) at=$read
   meas tran error_level find v(error) at=$read
   let ready_bit = ready_level gt 0.9
   let error_bit = error_level gt 0.9
-  echo at $read: code = $&code ready = $&ready_bit error = $&error_bit
+  let reads = reads + 2 + 0 * ready_level * error_level
+  echo at $read: code = $&code ready = $&ready_bit error = $&error_bit reads = $&reads
   let codes[case] = code
   let readies[case] = ready_bit
   let errors[case] = error_bit
+  let complete[case] = reads eq 18
   let case = case + 1
 end
 
-* ring_en rises after clr_n and tc_rst_n, which share tc_rst_n's edge in gap
+* RELEASE ORDER
+* clr_n is internal and is released on the same gap edge as tc_rst_n
 meas tran t_tc when v(tc_rst_n)=0.9 rise=1
 meas tran t_ring when v(ring_en)=0.9 rise=1
 let release_lead_ns = (t_ring - t_tc) * 1e9
@@ -150,13 +162,16 @@ foreach k 0 1 2
   let code_$k = codes[$k]
   let ready_$k = readies[$k]
   let error_$k = errors[$k]
+  let complete_$k = complete[$k]
 end
-let pass_0 = (code_0 eq given1) * ready_0 * (error_0 eq 0)
-let pass_1 = (code_1 eq 65535) * ready_1 * error_1
-let pass_2 = (code_2 eq given3) * ready_2 * (error_2 eq 0)
+let pass_0 = complete_0 * (code_0 eq given1) * ready_0 * (error_0 eq 0)
+let pass_1 = complete_1 * (code_1 eq 65535) * ready_1 * error_1
+let pass_2 = complete_2 * (code_2 eq given3) * ready_2 * (error_2 eq 0)
 echo case finish: rises given = $&given1 code = $&code_0 ready = $&ready_0 error = $&error_0 pass = $&pass_0
 echo case no_finish: rises given = $&given2 code = $&code_1 ready = $&ready_1 error = $&error_1 pass = $&pass_1
 echo case after_watchdog: rises given = $&given3 code = $&code_2 ready = $&ready_2 error = $&error_2 pass = $&pass_2
 echo clr_n and tc_rst_n lead ring_en by $&release_lead_ns ns
+let passes = pass_0 + pass_1 + pass_2
+echo logic_cosim: $&passes of 3 cases pass
 .endc
 .end
