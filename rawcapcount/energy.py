@@ -80,8 +80,8 @@ xcore vdd vss vring ring_en tc_rst_n trim_lo trim_lo trim_hi clk_ring finish rcc
 cvring vring vss 10f
 
 * RING-CLOCK DOMAIN AT TRANSISTOR LEVEL
-xclktree clk_ring vss vss vdd_ring vdd_ring clk_tree sky130_fd_sc_hd__clkbuf_4
-xcounter vdd_ring vss clk_tree clr_n {count_bits} sat rcc_counter
+* The level shifter's output stage drives the counter's first stage directly; only that stage runs at the ring rate.
+xcounter vdd_ring vss clk_ring clr_n {count_bits} sat rcc_counter
 xfinbuf finish vss vss vdd_cells vdd_cells finish_buf sky130_fd_sc_hd__buf_2
 
 .control
@@ -90,6 +90,7 @@ set wr_vecnames
 save v(pad) v(clk_ring) v(finish) v(ready) v(error) v(tc_rst_n) v(pre_n) i(vvdd) i(vvdd_ring) i(vvdd_cells) {code_saves}
 tran 0.5n 11u
 wrdata energy v(pad) v(clk_ring) v(finish) v(ready) v(error) v(tc_rst_n) v(pre_n) i(vvdd) i(vvdd_ring) i(vvdd_cells) {code_saves}
+rusage time
 quit
 .endc
 .end

@@ -16,7 +16,7 @@ from rawcapcount.measure import MeasureError
 FAILURE = re.compile(r"^\s*(Error\b|ERROR\b|Fatal\b)|simulation\(s\) aborted|Timestep too small")
 
 RAILS = (0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20)
-EXPIRY_RAIL = 0.6  # slow enough at every corner that the first ph-low period outlasts t_R
+EXPIRY_RAIL = 0.8  # at ss, 0 C the ring runs here with periods of about 250 ns, well past t_R
 
 DECK = """mismatch {label}
 .include "{header}"
@@ -52,6 +52,7 @@ alterparam run_tc = 1
 reset
 tran 0.5n {expiry_stop}
 wrdata {folder}/{label}_expiry v(clk_ring) v(xcore.ph) v(xcore.ref)
+rusage time
 quit
 .endc
 .end
@@ -65,8 +66,8 @@ wrdata {folder}/{label}_rail_{rail:.2f} v(clk_ring)
 
 
 def window(rail):
-    """Transient long enough for six periods at ss, 0 C at this held rail."""
-    return max(150e-9, 600e-9 * math.exp(9.2 * (1.0 - rail)))
+    """Transient long enough for about eight periods at ss, 0 C at this held rail."""
+    return max(150e-9, 300e-9 * math.exp(9.2 * (1.0 - rail)))
 
 
 def deck(label, folder, vdd, header, netlist, nominal):

@@ -1,0 +1,31 @@
+"""Per-bench ngspice analysis time, summed over every run of a signoff output folder."""
+
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+FOUND = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
+
+
+def main(folder):
+    spec = Path(folder) / "spec"
+    if not spec.is_dir():
+        print(f"no bench runs under {spec}")
+        return 1
+    seconds, runs = defaultdict(float), defaultdict(int)
+    for log in sorted(spec.glob("*/*/*.log")):
+        for value in FOUND.findall(log.read_text(errors="replace")):
+            seconds[log.parent.parent.name] += float(value)
+            runs[log.parent.parent.name] += 1
+    if not seconds:
+        print(f"no ngspice analysis time in the logs under {spec}")
+        return 1
+    print("bench       ngspice runs   analysis CPU (min)")
+    for bench in sorted(seconds):
+        print(f"{bench:<12}{runs[bench]:>12}{seconds[bench] / 60:>20.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/rawcapcount"))
