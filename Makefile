@@ -7,7 +7,7 @@ LEAVES := rcc_switch rcc_ring rcc_ls rcc_ref rcc_dff rcc_inv rcc_xor2
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/rawcapcount.toml
 
-.PHONY: all netlists convert test pytest signoff clean
+.PHONY: all netlists convert test pytest signoff plots clean
 all: netlists logic
 
 # LEAF NETLISTS
@@ -35,6 +35,13 @@ signoff: all
 
 test: pytest signoff
 	@echo "signoff/pending:"; cat signoff/pending
+
+# PLOTS
+# Drawn from the last signoff run; the PNGs in doc/ are generated and committed with this script.
+RUNS := build/signoff/rawcapcount/spec
+plots:
+	python3 -m pip install --quiet matplotlib
+	PYTHONPATH=. python3 scripts/plots.py --convert $(RUNS)/convert/tt --ring $(RUNS)/ring/*_temp_* --out doc
 
 clean:
 	rm -rf build

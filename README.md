@@ -1,0 +1,68 @@
+# rawcapcount
+
+rawcapcount is a capacitance-to-digital converter IP on SKY130 for a skin-worn patch. It turns an
+11.3 pF to 100 pF electrode into a count from one precharge, with no voltage reference. The electrode is
+charged to VDD and then alone powers a seven-stage ring oscillator. A shadow-register time comparator
+stops the ring at the first measured ring period longer than an RC delay t_R, and the code is the number
+of ring cycles. The technique is that of "Fast Capacitance-to-Digital Converter with Internal Reference"
+(K. Gao, D. Shang, F. Xia, A. Yakovlev), Sections II.B to III.B.
+
+```
+            VDD
+             |
+          [rcc_switch]  precharge pfet, release gate
+             |  SENSE (electrode, 11.3 to 100 pF)
+             |  VRING
+   +---------+-------------------------------------------- rcc_core ------+
+   |  [rcc_ring] 7 stages on VRING --taps--> [rcc_ls] --> clk_ring --------+--> counter
+   |      ^ NAND3 (ring_en, finish_n)                        |             |
+   |      |                                                  v             |
+   |      +------------ finish_n --------------------- [rcc_tc] <-- ref --[rcc_ref]
+   |                                                    |   ph ------------^  |
+   +----------------------------------------------------+--------------------+
+                                                        finish --> rcc_seq (clk) --> code, ready, error
+```
+
+The ports, the conversion sequence and the main curves are in `doc/datasheet.md`. The review of the plan
+is kept in `doc/design_review.rst`, and each design failure met so far in `doc/failures.md`.
+
+## Results
+
+All figures are from the schematic (no layout is drawn yet), simulated in ngspice with the kit's models,
+junction areas and estimated wire loads, and with the logic in d_cosim behind kit cells at transistor
+level. Each names the bench that printed it; the corners are those of `signoff/rawcapcount.limits.toml`.
+
+RESULTS_TABLE
+
+Rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+## Tools
+
+The project needs, on PATH: ngspice 45 with d_cosim and Icarus's ivlng, xschem, Icarus Verilog, Yosys,
+Python 3 with numpy and pytest, and the kit under `PDK_ROOT` (sky130A). It also needs `signoff`, the
+project's sign-off command, which judges every bench figure against the specification's limits. Only a
+run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is
+on the pending list.
+
+On a fresh machine:
+
+```
+make convert    # the typical 11.3 pF and 22 pF conversions, with their figures
+make test       # what CI runs: the build, pytest, then signoff run on signoff/rawcapcount.toml
+```
+
+`make` alone builds the leaf netlists (build/xschem), the logic for d_cosim and the Yosys netlists
+(build/logic). `make plots` redraws the datasheet's PNG plots in doc/ from the last `make test`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf cells as xschem schematics |
+| spice/ | the levels rcc_tc, rcc_core and rawcapcount as SPICE subcircuits |
+| rtl/ | rcc_seq, rcc_counter and rcc_digital in SystemVerilog |
+| benches/ | ngspice decks of the convert and ring benches |
+| rawcapcount/ | measurement code and the command benches (mismatch, energy, clk-domain estimate) |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest, test cases and planted faults |
+| doc/ | datasheet, design review, design failures and plots |
