@@ -8,8 +8,8 @@ convert: whole converter, logic in d_cosim, an 11.3 pF conversion then a 22 pF o
 * CONVERSION TIMES
 * clk rises every 100 ns; each start is sampled on the next rising edge.
 .param start1=520n
-.param swap=7.5u
-.param start2=8.02u
+.param swap=7.1u
+.param start2=7.52u
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -81,7 +81,7 @@ set wr_vecnames
 save v(pad) v(clk_ring) v(finish) v(ready) v(error) v(tc_rst_n) v(ring_en) v(xdut.vring) v(xdut.xcore.ph) v(xdut.xcore.ref)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15)
-tran 0.5n 18u
+tran 0.5n 24u
 wrdata convert v(pad) v(clk_ring) v(finish) v(ready) v(error) v(tc_rst_n) v(ring_en) v(xdut.vring)
 + v(xdut.xcore.ph) v(xdut.xcore.ref)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)

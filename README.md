@@ -32,7 +32,28 @@ All figures are from the schematic (no layout is drawn yet), simulated in ngspic
 junction areas and estimated wire loads, and with the logic in d_cosim behind kit cells at transistor
 level. Each names the bench that printed it; the corners are those of `signoff/rawcapcount.limits.toml`.
 
-RESULTS_TABLE
+| row | limit | worst, where | typical (tt) | bench | status |
+|---|---|---|---|---|---|
+| function: ready with the counted code latched | 1 | 1 at every corner | 1 | convert | met |
+| Finish edges in one 11.3 pF conversion | exactly 1 | 1 at every corner | 1 | convert | met |
+| code at 11.3 pF | at least 100 | 102 at slow_low_rc | 162 | convert | met |
+| stop voltage at the Finish edge | 0.5 to 1.1 V | 0.575 V at fast_high_rc, 0.963 V at slow_low_rc | 0.774 V | convert | met |
+| code rise from 11.3 to 22 pF | at least 1 | 83 at slow_low_rc | 139 | convert | met |
+| ring frequency at a held rail, 0 and 70 C | at most 400 MHz | 281 MHz at fast, 0 C | 202 MHz at 0 C | ring | met |
+| ring start-up, 0 and 70 C | 1 | 1 at every corner | 1 | ring | met |
+| stop-voltage shift by mismatch, 20 samples at slow | within 40 mV | 25.0 mV (sample 17) | | mismatch | met |
+| energy of the second of two 11.3 pF conversions | at most 120 pJ | | 140 pJ | energy | missed |
+| INL, noise, conversion time at 100 pF, model agreement | | | | model, agree | not built |
+| logic bench, reset test, flow slack and violations | | | | logic, flow | not built |
+
+The energy figure is the sum of 84 pJ from the analog supply, 22.5 pJ in the counter at transistor level,
+0.3 pJ in the logic's output cells and 33 pJ estimated for the clk domain from Liberty energies and the
+run's gate-level toggles. The code at 22 pF at fast_high_rc is measured from the next run on, once the
+convert bench's window was widened to hold that conversion (it ended with ready after 18 us).
+
+These figures come from `signoff run signoff/rawcapcount.toml` on the schematic (the run's table is
+build/signoff/rawcapcount/spec/table.md). The held-rail ring periods that the ring bench prints at each
+corner are plotted in `doc/ring_periods.png`, and the typical conversion in `doc/conversion_tt.png`.
 
 Rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 

@@ -42,3 +42,27 @@ The release transmission gate (nfet W = 8, pfet W = 16, L = 0.15) is 190 ohm at 
 but 5 kohm near 1 V at ss, 1.62 V, 0 C (DC run), because neither device has much overdrive there. The
 architecture's budget is 1 kohm. The ring draws about 2 uA at 1 V at ss, so the drop is about 10 mV and
 the gate stays as it is; a larger gate costs switch charge in every conversion.
+
+## Energy over 120 pJ at tt
+
+Attempt 1. With t_R near 54 ns the energy bench (signoff sim, tt, schematic) gave 146 pJ on the second
+conversion: 83 pJ from the analog supply, 30 pJ in the counter with a clkbuf_4 ahead of it, 0.3 pJ in the
+logic's output cells, and 33 pJ estimated for the clk domain (16 pJ of it clock pins). With t_R = 25 ns
+the same bench had given 113 pJ at 125 cycles, so the longer t_R that the slow_low_rc code needs costs
+about 30 pJ.
+
+Fix tried: the counter's first stage is clocked from the level shifter's output stage directly, without a
+clock buffer, since only that stage runs at the ring rate. The bench then gave 140 pJ (counter 22.5 pJ),
+still over the limit. The row stays on the pending list.
+
+Where the rest goes: the clk domain spends about 0.8 pJ a clk cycle through run on the ungated
+synchronisers, the watchdog's first stage and two clock gates, and the level shifter takes 100 to 200 fJ
+a ring cycle in contention beyond its load. Both are the next places to cut.
+
+## Runt on ref near the expiry
+
+In the typical conversion (convert, tt) ref shows a runt of about 0.9 V one ph-low period before the
+expiry that ends the run. That period is only just shorter than t_R, so the Schmitt output starts to
+fall and the NOR with ph pulls ref back low as ph rises. The shadow flip-flop did not toggle on it in any
+run so far, but a runt on a clock is the metastable case that the comparator must settle within one ring
+period. It is open: the logic bench and a sweep of the expiry against the ring edge must show it.
