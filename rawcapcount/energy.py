@@ -10,9 +10,7 @@ import numpy as np
 
 from rawcapcount import measure
 from rawcapcount.measure import MeasureError
-
-# ngspice also prints a node named error in its operating point, in lower case
-FAILURE = re.compile(r"^\s*(Error\b|ERROR\b|Fatal\b)|simulation\(s\) aborted|Timestep too small")
+from rawcapcount.ngspice import run
 
 ROOT = Path(__file__).resolve().parent.parent
 COUNT_BITS = " ".join(f"count{bit}" for bit in range(16))
@@ -137,21 +135,12 @@ def clk_domain(folder, start, stop, vdd):
     return float(found[1])
 
 
-def run(folder, text):
-    path = folder / "energy.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
-    (folder / "energy.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in (done.stdout + done.stderr).splitlines() if FAILURE.search(line)]
-    if done.returncode != 0 or failed:
-        raise MeasureError(f"ngspice failed on {path}: {failed[:2] or done.returncode}")
-
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        run(folder, deck(folder, vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+        run(folder, "energy", deck(folder, vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
         waves = measure.read_wrdata(folder / "energy")
         time = measure.column(waves, "time")
 

@@ -2,8 +2,6 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,9 +9,7 @@ import numpy as np
 
 from rawcapcount import measure
 from rawcapcount.measure import MeasureError
-
-# ngspice also prints a node named error in its operating point, in lower case
-FAILURE = re.compile(r"^\s*(Error\b|ERROR\b|Fatal\b)|simulation\(s\) aborted|Timestep too small")
+from rawcapcount.ngspice import run
 
 RAILS = (0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20)
 EXPIRY_RAIL = 0.8  # at ss, 0 C the ring runs here with periods of about 250 ns, well past t_R
@@ -98,15 +94,6 @@ def crossing(folder, label, vdd):
     # The period falls roughly exponentially with the rail, so interpolate its logarithm.
     return measure.level_crossing(rails, np.log(periods), math.log(t_ref)), t_ref
 
-
-def run(folder, label, text):
-    path = folder / f"{label}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
-    (folder / f"{label}.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in (done.stdout + done.stderr).splitlines() if FAILURE.search(line)]
-    if done.returncode != 0 or failed:
-        raise MeasureError(f"ngspice failed on {path}: {failed[:2] or done.returncode}")
 
 
 def main():
