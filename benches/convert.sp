@@ -86,6 +86,6 @@ wrdata convert v(pad) v(clk_ring) v(finish) v(ready) v(error) v(tc_rst_n) v(ring
 + v(xdut.xcore.ph) v(xdut.xcore.ref)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15)
-rusage time
+rusage everything
 .endc
 .end

@@ -49,6 +49,6 @@ foreach v 1.6 1.4 1.2 1.0 0.9 0.8 0.7 0.6 0.5
   tran $&ts $&st
   wrdata ring_$v v(clk_ring) v(vring)
 end
-rusage time
+rusage everything
 .endc
 .end

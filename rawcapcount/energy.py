@@ -88,7 +88,7 @@ set wr_vecnames
 save v(pad) v(clk_ring) v(finish) v(ready) v(error) v(tc_rst_n) v(pre_n) i(vvdd) i(vvdd_ring) i(vvdd_cells) {code_saves}
 tran 0.5n 11u
 wrdata energy v(pad) v(clk_ring) v(finish) v(ready) v(error) v(tc_rst_n) v(pre_n) i(vvdd) i(vvdd_ring) i(vvdd_cells) {code_saves}
-rusage time
+rusage everything
 quit
 .endc
 .end

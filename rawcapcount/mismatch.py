@@ -48,7 +48,7 @@ alterparam run_tc = 1
 reset
 tran 0.5n {expiry_stop}
 wrdata {folder}/{label}_expiry v(clk_ring) v(xcore.ph) v(xcore.ref)
-rusage time
+rusage everything
 quit
 .endc
 .end

@@ -1,11 +1,15 @@
-"""Per-bench ngspice analysis time, summed over every run of a signoff output folder."""
+"""Per-bench ngspice time, summed over every run of a signoff output folder.
+
+Each run is one ngspice process on one thread, so its elapsed time stands for its CPU time on an
+unloaded core; on a loaded machine it is an upper bound.
+"""
 
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-FOUND = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
+FOUND = re.compile(r"^Total elapsed time \(seconds\) = (\S+)", re.M)
 
 
 def main(folder):
@@ -19,9 +23,9 @@ def main(folder):
             seconds[log.parent.parent.name] += float(value)
             runs[log.parent.parent.name] += 1
     if not seconds:
-        print(f"no ngspice analysis time in the logs under {spec}")
+        print(f"no ngspice elapsed time in the logs under {spec}")
         return 1
-    print("bench       ngspice runs   analysis CPU (min)")
+    print("bench       ngspice runs   CPU (min, one thread a run, from elapsed time)")
     for bench in sorted(seconds):
         print(f"{bench:<12}{runs[bench]:>12}{seconds[bench] / 60:>20.1f}")
     return 0

@@ -48,8 +48,7 @@ level. Each names the bench that printed it; the corners are those of `signoff/r
 
 The energy figure is the sum of 84 pJ from the analog supply, 22.5 pJ in the counter at transistor level,
 0.3 pJ in the logic's output cells and 33 pJ estimated for the clk domain from Liberty energies and the
-run's gate-level toggles. The code at 22 pF at fast_high_rc is measured from the next run on, once the
-convert bench's window was widened to hold that conversion (it ended with ready after 18 us).
+run's gate-level toggles.
 
 These figures come from `signoff run signoff/rawcapcount.toml` on the schematic (the run's table is
 build/signoff/rawcapcount/spec/table.md). The held-rail ring periods that the ring bench prints at each
