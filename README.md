@@ -56,6 +56,13 @@ corner are plotted in `doc/ring_periods.png`, and the typical conversion in `doc
 
 Rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
+## CI time
+
+`.ci/run` on a clean clone took 24 min 51 s of wall time on 8 cores. The ngspice time of each bench,
+summed over its runs (one thread a run, from ngspice's elapsed time), was: convert 16.2 min (5 runs),
+energy 13.7 min (1 run), mismatch 32.8 min (20 samples, two decks each) and ring 13.9 min (10 runs). The
+planted fault reran the ring at every corner in 223 s.
+
 ## Tools
 
 The project needs, on PATH: ngspice 45 with d_cosim and Icarus's ivlng, xschem, Icarus Verilog, Yosys,
