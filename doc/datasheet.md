@@ -51,7 +51,7 @@ clk_ring and the code moves in steps of two.
 | release gate | nfet_01v8_lvt W = 8, pfet_01v8 W = 16, L = 0.15 | 190 to 260 ohm at the ends of the range, 5 kohm near 1 V at slow |
 | ring | six inverters and a NAND3; nfet_01v8_lvt W = 0.42, L = 2; pfet_01v8 W = 0.42, L = 0.15 | the long nfet sets 300 MHz at ff, 1.98 V, 0 C; a long pfet_01v8 would stall the ring near 1 V |
 | level shifter | DCVS, nfet_01v8_lvt inputs W = 2, L = 0.15; cross-coupled pfet_01v8 W = 0.42, L = 1; two-stage output buffer | toggles with the ring taps at 0.6 V at ff, 1.62 V, 70 C |
-| reference | res_high_po W = 0.35, L = 1110 um cut by a series pfet while ph is high; cap_mim_m3_1 base of 4 units and trim of 1, 2, 4 units; six-transistor Schmitt trigger with long-channel inputs; NOR with ph | t_R near 54 ns at tt with trim 3'b100 |
+| reference | res_high_po W = 0.35, L = 1110 um cut by a series pfet while ph is high; cap_mim_m3_1 base of 4 units and trim of 1, 2, 4 units; six-transistor Schmitt trigger with long-channel inputs; NOR with ph | sized for t_R near 54 ns at tt with trim 3'b100, scaled from a hand run of 25 ns at L = 535 um; 67.5 ns measured at slow (mismatch bench, nominal run) |
 | comparator | four static flip-flops with reset (24 transistors, W = 0.42, L = 0.15), inverter, XOR | 2.5 fF of clock load each |
 | counter | 16-bit ripple counter of sky130_fd_sc_hd cells, saturating at 16'hFFFF | one flip-flop at the ring rate |
 
