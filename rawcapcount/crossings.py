@@ -1,0 +1,81 @@
+"""Block benches at the crossings of the specification's ranges, run once outside CI."""
+
+import argparse
+import itertools
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+CONFIG = Path("build/crossings/crossings.toml")
+PROCESSES = ("ss", "ff", "sf", "fs")
+TEMPS = (0, 70)
+SUPPLIES = (1.62, 1.98)
+PASSIVES = ("low", "high")
+
+
+def corner_name(process, temp, vdd, passives):
+    return f"{process}_{temp}c_{vdd:.2f}v_{passives}_rc".replace(".", "v", 1).replace("vv", "v")
+
+
+def corners():
+    for process, temp, vdd, passives in itertools.product(PROCESSES, TEMPS, SUPPLIES, PASSIVES):
+        yield corner_name(process, temp, vdd, passives), process, temp, vdd, passives
+
+
+def write_config(path=CONFIG):
+    """The project's configuration plus one corner for each crossing; signoff sim runs its benches there."""
+    lines = [
+        "# Written by python3 -m rawcapcount.crossings config; not committed.",
+        'include = "signoff/rawcapcount.toml"',
+        "",
+    ]
+    for name, process, temp, vdd, passives in corners():
+        lines += [
+            "[[corner]]",
+            f'name = "{name}"',
+            f'process = "{process}"',
+            f"vdd = {vdd}",
+            f"temp = {temp}",
+            f'res = "{passives}"',
+            f'cap = "{passives}"',
+            "",
+        ]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path
+
+
+def simulate(bench, corner):
+    done = subprocess.run(["signoff", "sim", str(CONFIG), bench, "--corner", corner], capture_output=True, text=True)
+    return corner, done.returncode, done.stdout + done.stderr
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("action", choices=["config", "run"])
+    parser.add_argument("--bench", help="bench of signoff/rawcapcount.toml to run")
+    parser.add_argument("--corner", action="append", help="crossing corner name, repeatable; default: all")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--out", type=Path, help="folder for one log a corner")
+    args = parser.parse_args(argv)
+
+    write_config()
+    if args.action == "config":
+        print(CONFIG)
+        return 0
+    if not args.bench or not args.out:
+        parser.error("run needs --bench and --out")
+    names = args.corner or [name for name, *_ in corners()]
+    args.out.mkdir(parents=True, exist_ok=True)
+    failed = 0
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        for corner, status, text in pool.map(lambda name: simulate(args.bench, name), names):
+            (args.out / f"{args.bench}_{corner}.log").write_text(text)
+            failed += status != 0
+            print(f"{args.bench} {corner}: exit {status}", flush=True)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
