@@ -15,7 +15,7 @@ PASSIVES = ("low", "high")
 
 
 def corner_name(process, temp, vdd, passives):
-    return f"{process}_{temp}c_{vdd:.2f}v_{passives}_rc".replace(".", "v", 1).replace("vv", "v")
+    return f"{process}_{temp}c_{vdd:.2f}".replace(".", "v") + f"_{passives}_rc"
 
 
 def corners():
