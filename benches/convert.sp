@@ -4,6 +4,8 @@ convert: whole converter, logic in d_cosim, an 11.3 pF conversion then a 22 pF o
 
 .param vdd=1.8
 .param edge=100p
+* Largest time step: a tenth of the fastest ring period (2.7 ns at fast) so every tap edge is resolved
+.param tmax=100p
 
 * CONVERSION TIMES
 * clk rises every 100 ns; each start is sampled on the next rising edge.
@@ -16,11 +18,11 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 
 * ELECTRODE
-* 11.3 pF with 100 ohm in series and 1 pF of pad. The switch only models a different electrode for the
-* second conversion and closes while the converter idles in ready.
+* 11.3 pF in total on SENSE, pad and wiring included, behind 100 ohm; then 22 pF in total. The switch
+* only models a different electrode for the second conversion and closes while the converter idles in
+* ready.
 csense elec vss 11.3p
 rsense elec pad 100
-cpad pad vss 1p
 cextra extra vss 10.7p
 sswap elec extra swap_ctl vss electrode_swap
 vswap swap_ctl vss pwl(0 0 {swap} 0 {swap+10n} 1)
@@ -75,13 +77,15 @@ xdut vdd vss pad pre_n rel rel_n ring_en tc_rst_n trim_lo trim_lo trim_hi clk_ri
 xclktree clk_ring vss vss vdd vdd clk_tree sky130_fd_sc_hd__clkbuf_4
 xfinbuf finish vss vss vdd vdd finish_buf sky130_fd_sc_hd__buf_2
 
+.tran 0.1n 24u 0 {tmax}
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(pad) v(clk_ring) v(finish) v(ready) v(error) v(tc_rst_n) v(ring_en) v(xdut.vring) v(xdut.xcore.ph) v(xdut.xcore.ref)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15)
-tran 0.5n 24u
+run
 wrdata convert v(pad) v(clk_ring) v(finish) v(ready) v(error) v(tc_rst_n) v(ring_en) v(xdut.vring)
 + v(xdut.xcore.ph) v(xdut.xcore.ref)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)

@@ -4,7 +4,6 @@ import argparse
 import itertools
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = Path("build/crossings/crossings.toml")
@@ -46,18 +45,13 @@ def write_config(path=CONFIG):
     return path
 
 
-def simulate(bench, corner):
-    done = subprocess.run(["signoff", "sim", str(CONFIG), bench, "--corner", corner], capture_output=True, text=True)
-    return corner, done.returncode, done.stdout + done.stderr
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("action", choices=["config", "run"])
     parser.add_argument("--bench", help="bench of signoff/rawcapcount.toml to run")
     parser.add_argument("--corner", action="append", help="crossing corner name, repeatable; default: all")
     parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--out", type=Path, help="folder for one log a corner")
+    parser.add_argument("--out", type=Path, help="signoff's folder for the runs")
     args = parser.parse_args(argv)
 
     write_config()
@@ -67,14 +61,9 @@ def main(argv=None):
     if not args.bench or not args.out:
         parser.error("run needs --bench and --out")
     names = args.corner or [name for name, *_ in corners()]
-    args.out.mkdir(parents=True, exist_ok=True)
-    failed = 0
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for corner, status, text in pool.map(lambda name: simulate(args.bench, name), names):
-            (args.out / f"{args.bench}_{corner}.log").write_text(text)
-            failed += status != 0
-            print(f"{args.bench} {corner}: exit {status}", flush=True)
-    return 1 if failed else 0
+    command = ["signoff", "sim", str(CONFIG), args.bench, "--corner", ",".join(names), "-j", str(args.jobs),
+               "--out", str(args.out)]
+    return subprocess.run(command).returncode
 
 
 if __name__ == "__main__":

@@ -108,14 +108,36 @@ def convert(folder, vdd):
         print("* code_rise not printed: a conversion did not end with ready")
 
 
+def conv100(folder, vdd):
+    waves = measure.read_wrdata(folder / "conv100")
+    time = measure.column(waves, "time")
+
+    def edges(name, edge="rise"):
+        return measure.crossings(time, measure.column(waves, name), vdd / 2, edge, 0.2 * vdd)
+
+    releases, starts, precharge_ends = edges("v(tc_rst_n)"), edges("v(start)"), edges("v(pre_n)")
+    if len(releases) != 1 or len(starts) != 1 or len(precharge_ends) != 1:
+        raise MeasureError(f"expected one start, one precharge and one comparator release, found "
+                           f"{len(starts)}, {len(precharge_ends)} and {len(releases)}")
+    result = conversion(waves, vdd, releases[0], time[-1])
+    for name, value in result.items():
+        show(name, value)
+    show("v_precharge", measure.value_at(time, measure.column(waves, "v(pad)"), precharge_ends[0]))
+    readies = edges("v(ready)")
+    if len(readies) == 0:
+        print("* no ready edge: start-to-ready time not printed")
+        return
+    show("t_ready_us", (readies[0] - starts[0]) * 1e6)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["ring", "convert"])
+    parser.add_argument("bench", choices=["ring", "convert", "conv100"])
     parser.add_argument("folder", type=Path)
     parser.add_argument("--vdd", type=float, required=True)
     args = parser.parse_args(argv)
     try:
-        {"ring": ring, "convert": convert}[args.bench](args.folder, args.vdd)
+        {"ring": ring, "convert": convert, "conv100": conv100}[args.bench](args.folder, args.vdd)
     except MeasureError as error:
         print(f"Error: {error}")
         return 1

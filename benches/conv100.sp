@@ -1,0 +1,84 @@
+conv100: whole converter, 100 pF behind 200 ohm from a discharged electrode, clk 8 MHz
+.include ../spice/rawcapcount.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param vdd=1.8
+.param edge=100p
+* Largest time step: a tenth of the fastest ring period (2.7 ns at fast) so every tap edge is resolved
+.param tmax=100p
+.param start1=650n
+
+* SUPPLIES
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+
+* ELECTRODE
+* 100 pF in total behind 200 ohm, discharged after a long idle.
+csense elec vss 100p
+rsense elec pad 200
+.ic v(elec)=0 v(pad)=0
+
+* STIMULUS
+vclk clk_src vss pulse(0 {vdd} 0 1n 1n 61.5n 125n)
+vrst rst_src vss pwl(0 0 230n 0 {230n+edge} {vdd})
+vstart start_src vss pwl(0 0 {start1} 0 {start1+edge} {vdd} {start1+125n} {vdd} {start1+125n+edge} 0)
+rclk clk_src clk_in 100
+rrst rst_src rst_in 100
+rstart start_src start_in 100
+xbclk clk_in vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
+xbrst rst_in vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
+xbstart start_in vss vss vdd vdd start sky130_fd_sc_hd__buf_2
+
+* LOGIC
+* One threshold: an input between in_low and in_high is unknown, and 0 to x to 1 would clock the counter twice.
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+.model logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/rcc_digital.vvp"]
+ain [clk rst_n start finish_buf clk_tree] [d_clk d_rst_n d_start d_finish d_clk_ring] to_logic
+alogic [d_clk d_rst_n d_start d_finish d_clk_ring]
++ [d_pre_n d_rel d_rel_n d_ring_en d_tc_rst_n
++  d_code15 d_code14 d_code13 d_code12 d_code11 d_code10 d_code9 d_code8
++  d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++  d_ready d_error] logic_model
+aout [d_pre_n d_rel d_rel_n d_ring_en d_tc_rst_n
++  d_code15 d_code14 d_code13 d_code12 d_code11 d_code10 d_code9 d_code8
++  d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++  d_ready d_error]
++ [a_pre_n a_rel a_rel_n a_ring_en a_tc_rst_n
++  code15 code14 code13 code12 code11 code10 code9 code8
++  code7 code6 code5 code4 code3 code2 code1 code0
++  ready error] to_analog
+
+* LOGIC OUTPUT CELLS
+xopre a_pre_n vss vss vdd vdd pre_n sky130_fd_sc_hd__buf_2
+xorel a_rel vss vss vdd vdd rel sky130_fd_sc_hd__buf_2
+xoreln a_rel_n vss vss vdd vdd rel_n sky130_fd_sc_hd__buf_2
+xoring a_ring_en vss vss vdd vdd ring_en sky130_fd_sc_hd__buf_2
+xotc a_tc_rst_n vss vss vdd vdd tc_rst_n sky130_fd_sc_hd__buf_2
+xtie vss vss vdd vdd trim_hi trim_lo sky130_fd_sc_hd__conb_1
+
+* DEVICE
+* Default trim 3'b100
+xdut vdd vss pad pre_n rel rel_n ring_en tc_rst_n trim_lo trim_lo trim_hi clk_ring finish rawcapcount
+
+* CORE LOADS
+* clk_ring enters the counter's clock tree, finish its synchroniser.
+xclktree clk_ring vss vss vdd vdd clk_tree sky130_fd_sc_hd__clkbuf_4
+xfinbuf finish vss vss vdd vdd finish_buf sky130_fd_sc_hd__buf_2
+
+.tran 0.1n 40u 0 {tmax}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(pad) v(clk_ring) v(finish) v(ready) v(error) v(tc_rst_n) v(ring_en) v(xdut.vring) v(pre_n) v(start)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
++ v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15)
+run
+wrdata conv100 v(pad) v(clk_ring) v(finish) v(ready) v(error) v(tc_rst_n) v(ring_en) v(xdut.vring)
++ v(pre_n) v(start)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
++ v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15)
+rusage everything
+.endc
+.end
