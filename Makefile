@@ -7,7 +7,7 @@ LEAVES := rcc_switch rcc_ring rcc_ls rcc_ref rcc_dff rcc_inv rcc_xor2
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/rawcapcount.toml
 
-.PHONY: all netlists convert test pytest signoff plots clean
+.PHONY: all netlists convert conv100 crossings test pytest signoff plots clean
 all: netlists logic
 
 # LEAF NETLISTS
@@ -26,6 +26,16 @@ include mk/logic.mk
 # RUNS
 convert: all
 	signoff sim $(CONFIG) convert --corner tt
+
+# RECORDED RUNS
+# Outside CI. Each writes its table into doc/ with the commit that made it.
+CORNERS := tt,slow,fast,slow_low_rc,fast_high_rc
+conv100: all
+	signoff sim $(CONFIG) conv100 --corner $(CORNERS) -j 5 --out build/conv100
+	python3 -m rawcapcount.record conv100 build/conv100 --corner $(CORNERS) \
+	    --figure code --figure vstop --figure v_precharge --figure t_ready_us --figure run_us \
+	    --figure ready --figure error --figure ngspice_min > build/conv100/table.md
+	cat build/conv100/table.md
 
 pytest: all
 	python3 -m pytest -q tests

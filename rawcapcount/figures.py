@@ -115,14 +115,17 @@ def conv100(folder, vdd):
     def edges(name, edge="rise"):
         return measure.crossings(time, measure.column(waves, name), vdd / 2, edge, 0.2 * vdd)
 
-    releases, starts, precharge_ends = edges("v(tc_rst_n)"), edges("v(start)"), edges("v(pre_n)")
+    releases, starts = edges("v(tc_rst_n)"), edges("v(start)")
+    # pre_n also rises once as the logic leaves reset, ahead of any start
+    precharge_ends = edges("v(pre_n)")
+    precharge_ends = precharge_ends[precharge_ends > starts[0]] if len(starts) else precharge_ends
     if len(releases) != 1 or len(starts) != 1 or len(precharge_ends) != 1:
         raise MeasureError(f"expected one start, one precharge and one comparator release, found "
                            f"{len(starts)}, {len(precharge_ends)} and {len(releases)}")
     result = conversion(waves, vdd, releases[0], time[-1])
     for name, value in result.items():
         show(name, value)
-    show("v_precharge", measure.value_at(time, measure.column(waves, "v(pad)"), precharge_ends[0]))
+    show("v_precharge", measure.value_at(time, measure.column(waves, "v(pad)"), precharge_ends[0] - 5e-9))
     readies = edges("v(ready)")
     if len(readies) == 0:
         print("* no ready edge: start-to-ready time not printed")
