@@ -37,6 +37,20 @@ conv100: all
 	    --figure ready --figure error --figure ngspice_min > build/conv100/table.md
 	cat build/conv100/table.md
 
+# The ring does not see R and C, so it runs at the low_rc half of the crossings only.
+RING_CROSSINGS = $(shell python3 -c "from rawcapcount.crossings import corners; print(','.join(n for n, *_ in corners() if n.endswith('low_rc')))")
+ALL_CROSSINGS = $(shell python3 -c "from rawcapcount.crossings import corners; print(','.join(n for n, *_ in corners()))")
+CONVERT_CROSSINGS := fs_0c_1v62_high_rc,sf_70c_1v98_low_rc
+crossings: all
+	python3 -m rawcapcount.crossings config
+	signoff sim build/crossings/crossings.toml ring --corner $(RING_CROSSINGS) -j 8 --out build/crossings/ring
+	signoff sim build/crossings/crossings.toml ref --corner $(ALL_CROSSINGS) -j 8 --out build/crossings/ref
+	signoff sim build/crossings/crossings.toml convert --corner $(CONVERT_CROSSINGS) -j 2 --out build/crossings/convert
+	python3 -m rawcapcount.record ring build/crossings/ring --corner $(RING_CROSSINGS) > build/crossings/ring.md
+	python3 -m rawcapcount.record ref build/crossings/ref --corner $(ALL_CROSSINGS) > build/crossings/ref.md
+	python3 -m rawcapcount.record convert build/crossings/convert --corner $(CONVERT_CROSSINGS) > build/crossings/convert.md
+	cat build/crossings/*.md
+
 pytest: all
 	python3 -m pytest -q tests
 
