@@ -10,8 +10,7 @@ YOSYS ?= yosys
 PYTHON ?= python3
 
 LOGIC_RTL := rtl/rcc_clkgate.sv rtl/rcc_counter.sv rtl/rcc_seq.sv rtl/rcc_digital.sv
-LOGIC_OUTPUTS := $(addprefix $(LOGIC_BUILD)/, rcc_digital.vvp rcc_seq.vvp rcc_counter.spice \
-    rcc_counter_synth.json rcc_seq_synth.v rcc_seq_synth.json)
+LOGIC_OUTPUTS := $(addprefix $(LOGIC_BUILD)/, rcc_digital.vvp rcc_seq.vvp rcc_counter.spice rcc_seq_synth.v)
 
 .PHONY: logic logic-clean
 logic: $(LOGIC_OUTPUTS)
@@ -21,24 +20,22 @@ $(LOGIC_BUILD)/rcc_digital.vvp: $(LOGIC_RTL) | $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -Wall -s rcc_digital -o $@ $^
 
 # SYNTHESIS
-$(LOGIC_BUILD)/rcc_counter_synth.v $(LOGIC_BUILD)/rcc_counter_synth.json &: rtl/rcc_counter.sv scripts/synth_counter.tcl | $(LOGIC_BUILD)
-	LIBERTY=$(LOGIC_LIBERTY) OUT_DIR=$(LOGIC_BUILD) TMPDIR=/tmp \
+# The counter also comes out as a SPICE netlist of kit cells for the energy bench.
+$(LOGIC_BUILD)/rcc_counter_synth.v $(LOGIC_BUILD)/rcc_counter.spice &: rtl/rcc_counter.sv scripts/synth_counter.tcl | $(LOGIC_BUILD)
+	LIBERTY=$(LOGIC_LIBERTY) KIT_SPICE=$(LOGIC_KIT_SPICE) WIRE_FF=$(LOGIC_WIRE_FF) OUT_DIR=$(LOGIC_BUILD) TMPDIR=/tmp \
 	    $(YOSYS) -q -l $(LOGIC_BUILD)/synth_counter.log -c scripts/synth_counter.tcl
 
-$(LOGIC_BUILD)/rcc_seq_synth.v $(LOGIC_BUILD)/rcc_seq_synth.json &: rtl/rcc_seq.sv rtl/rcc_clkgate.sv scripts/synth_seq.tcl | $(LOGIC_BUILD)
+$(LOGIC_BUILD)/rcc_seq_synth.v: rtl/rcc_seq.sv rtl/rcc_clkgate.sv scripts/synth_seq.tcl | $(LOGIC_BUILD)
 	LIBERTY=$(LOGIC_LIBERTY) OUT_DIR=$(LOGIC_BUILD) TMPDIR=/tmp \
 	    $(YOSYS) -q -l $(LOGIC_BUILD)/synth_seq.log -c scripts/synth_seq.tcl
-
-# COUNTER AS KIT CELLS
-$(LOGIC_BUILD)/rcc_counter.spice: $(LOGIC_BUILD)/rcc_counter_synth.json scripts/netlist_to_spice.py rawcapcount/clk_energy.py
-	$(PYTHON) scripts/netlist_to_spice.py $< --liberty $(LOGIC_LIBERTY) --kit-spice $(LOGIC_KIT_SPICE) \
-	    --wire-ff $(LOGIC_WIRE_FF) -o $@
 
 # GATE-LEVEL SEQUENCER FOR D_COSIM
 # d_cosim takes the first top module as its model, so the VCD dump lives in a
 # wrapper with the same ports rather than in a second top module. The dump
 # file is +vcd+NAME in sim_args (ngspice parses an equals sign in a .model
-# string as a parameter), or rcc_seq.vcd in the working folder.
+# string as a parameter), or rcc_seq.vcd in the working folder. The dump
+# starts at +vcd_from+NS, so that OpenSTA sees only the window it judges, and
+# reaches the cell pins one level down.
 define LOGIC_SEQ_WRAPPER
 `timescale 1ns/1ps
 module rcc_seq_cosim (
@@ -52,12 +49,15 @@ module rcc_seq_cosim (
     rcc_seq core (.*);
 
     reg [1023:0] vcd_name;
+    integer vcd_from;
 
     initial begin
         if (!$$value$$plusargs("vcd+%s", vcd_name))
             vcd_name = "rcc_seq.vcd";
+        if (!$$value$$plusargs("vcd_from+%d", vcd_from))
+            vcd_from = 0;
         $$dumpfile(vcd_name);
-        $$dumpvars(1, core);
+        #(vcd_from) $$dumpvars(2, core);
     end
 endmodule
 endef

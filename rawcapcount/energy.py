@@ -1,18 +1,22 @@
 """Energy from VDD of the second of two back-to-back 11.3 pF conversions."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from rawcapcount import measure
+from rawcapcount.clk_power import clk_domain
 from rawcapcount.measure import MeasureError
 from rawcapcount.ngspice import run
 
 ROOT = Path(__file__).resolve().parent.parent
+CLOCK_PERIOD = 100e-9
+START2 = 5.02e-6
+WINDOW_LEAD = 5e-9
+MAX_STEP = 200e-12
+WIRE_FF = 1.0
 COUNT_BITS = " ".join(f"count{bit}" for bit in range(16))
 CODE_BITS = " ".join(f"code{bit}" for bit in reversed(range(16)))
 
@@ -24,7 +28,7 @@ DECK = """energy: two back-to-back 11.3 pF conversions, ring-clock domain at tra
 .param vdd={vdd}
 .param edge=100p
 .param start1=520n
-.param start2=6.02u
+.param start2={start2}
 
 * SUPPLIES
 * Each part of the IP has its own source at VDD, so the breakdown needs no subtraction.
@@ -35,9 +39,9 @@ vbench vbench 0 {{vdd}}
 vvss vss 0 0
 
 * ELECTRODE
+* 11.3 pF is the whole of SENSE, pad and wiring included.
 csense elec vss 11.3p
 rsense elec pad 100
-cpad pad vss 1p
 
 * STIMULUS
 vclk clk_src vss pulse(0 {{vdd}} 0 1n 1n 49n 100n)
@@ -52,10 +56,10 @@ xbrst rst_in vss vss vbench vbench rst_n sky130_fd_sc_hd__buf_2
 xbstart start_in vss vss vbench vbench start sky130_fd_sc_hd__buf_2
 
 * SEQUENCER IN D_COSIM
-* Gate-level rcc_seq, which writes rcc_seq.vcd in the run folder for the clk-domain estimate.
+* Gate-level rcc_seq. It dumps rcc_seq.vcd in the run folder from the window's start on, for OpenSTA.
 .model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p
-.model seq_model d_cosim simulation="ivlng" sim_args=["{seq}"]
+.model seq_model d_cosim simulation="ivlng" sim_args=["{seq}" "+vcd_from+{vcd_from_ns}"]
 ain [clk rst_n start finish_buf {count_bits_rev} sat]
 + [d_clk d_rst_n d_start d_finish {d_count_rev} d_sat] to_logic
 aseq [d_clk d_rst_n d_start d_finish {d_count_rev} d_sat]
@@ -79,14 +83,14 @@ cvring vring vss 10f
 
 * RING-CLOCK DOMAIN AT TRANSISTOR LEVEL
 * The level shifter's output stage drives the counter's first stage directly; only that stage runs at the ring rate.
-xcounter vdd_ring vss clk_ring clr_n {count_bits} sat rcc_counter
+xcounter clk_ring clr_n {count_bits} sat vdd_ring vss rcc_counter
 xfinbuf finish vss vss vdd_cells vdd_cells finish_buf sky130_fd_sc_hd__buf_2
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(pad) v(clk_ring) v(finish) v(ready) v(error) v(tc_rst_n) v(pre_n) i(vvdd) i(vvdd_ring) i(vvdd_cells) {code_saves}
-tran 0.5n 11u
+tran 0.5n 10u 0 {max_step}
 wrdata energy v(pad) v(clk_ring) v(finish) v(ready) v(error) v(tc_rst_n) v(pre_n) i(vvdd) i(vvdd_ring) i(vvdd_cells) {code_saves}
 rusage everything
 quit
@@ -95,7 +99,12 @@ quit
 """
 
 
-def deck(folder, vdd, header, netlist):
+def window_start():
+    """5 ns before the clk edge that samples the second start."""
+    return np.ceil(START2 / CLOCK_PERIOD) * CLOCK_PERIOD - WINDOW_LEAD
+
+
+def deck(folder, vdd, header, netlist, max_step=MAX_STEP):
     kit = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     counter, seq = ROOT / "build/logic/rcc_counter.spice", ROOT / "build/logic/rcc_seq.vvp"
     for path in (counter, seq):
@@ -108,6 +117,7 @@ def deck(folder, vdd, header, netlist):
     reversed_bits = list(reversed(range(16)))
     return DECK.format(
         header=header, netlist=netlist, kit=kit, counter=counter, vdd=vdd, seq="./rcc_seq.vvp",
+        start2=f"{START2:.6g}", vcd_from_ns=round(window_start() * 1e9), max_step=f"{max_step:.6g}",
         count_bits=COUNT_BITS, count_bits_rev=" ".join(f"count{bit}" for bit in reversed_bits),
         d_count_rev=" ".join(f"d_count{bit}" for bit in reversed_bits),
         d_code=" ".join(f"d_code{bit}" for bit in reversed_bits), code_bits=CODE_BITS,
@@ -122,25 +132,12 @@ def supply_energy(time, current, vdd, start, stop):
     return float(-vdd * np.trapezoid(current[inside], time[inside]) * 1e12)
 
 
-def clk_domain(folder, start, stop, vdd):
-    done = subprocess.run(
-        [sys.executable, "-m", "rawcapcount.clk_energy", "--netlist", str(ROOT / "build/logic/rcc_seq_synth.json"),
-         "--liberty", str(Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")),
-         "--vcd", str(folder / "rcc_seq.vcd"), "--from", f"{start:.9e}", "--to", f"{stop:.9e}", "--vdd", str(vdd)],
-        capture_output=True, text=True, cwd=ROOT)
-    (folder / "clk_energy.log").write_text(done.stdout + done.stderr)
-    found = re.search(r"(?m)^e_clk_domain_pj = (\S+)", done.stdout)
-    if done.returncode != 0 or not found:
-        raise MeasureError(f"the clk-domain estimate failed: {(done.stdout + done.stderr).strip()[-300:]}")
-    return float(found[1])
-
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    max_step = float(os.environ.get("ENERGY_MAX_STEP", MAX_STEP))
     try:
-        run(folder, "energy", deck(folder, vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+        run(folder, "energy", deck(folder, vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], max_step))
         waves = measure.read_wrdata(folder / "energy")
         time = measure.column(waves, "time")
 
@@ -151,7 +148,9 @@ def main():
         if len(precharges) != 2 or len(readies) != 2:
             raise MeasureError(f"expected two conversions, found {len(precharges)} precharges and {len(readies)} ready edges")
         # The second conversion runs from its precharge to its code latch.
-        start, stop = precharges[1] - 5e-9, readies[1]
+        start, stop = window_start(), readies[1]
+        if not start < precharges[1] < start + 2 * WINDOW_LEAD:
+            raise MeasureError(f"the second precharge began at {precharges[1]:.4g} s, outside the window's start")
         releases = edges("v(tc_rst_n)", "rise")
         counted = measure.count_edges(edges("v(clk_ring)", "rise"), releases[1], stop)
         bits = [measure.value_at(time, measure.column(waves, f"v(code{bit})"), stop + 20e-9) for bit in range(16)]
@@ -160,8 +159,10 @@ def main():
             "e_analog_pj": supply_energy(time, measure.column(waves, "i(vvdd)"), vdd, start, stop),
             "e_counter_pj": supply_energy(time, measure.column(waves, "i(vvdd_ring)"), vdd, start, stop),
             "e_cells_pj": supply_energy(time, measure.column(waves, "i(vvdd_cells)"), vdd, start, stop),
-            "e_clk_domain_pj": clk_domain(folder, start, stop, vdd),
         }
+        clk_parts = clk_domain(folder, folder / "rcc_seq.vcd", "rcc_seq_cosim/core", start, stop, vdd,
+                               CLOCK_PERIOD, WIRE_FF)
+        parts["e_clk_domain_pj"] = clk_parts.pop("e_clk_domain_pj")
     except MeasureError as error:
         print(f"Error: {error}")
         return 1
@@ -169,9 +170,12 @@ def main():
         print(f"Error: the second conversion latched {code} but the ring gave {counted} rises")
         return 1
     print(f"code_second = {code}")
+    print(f"window_ns = {(stop - start) * 1e9:.5g}")
     for name, value in parts.items():
         print(f"{name} = {value:.5g}")
-    print("* e_clk_domain_pj is an estimate: Liberty energies times the gate-level toggles of the run")
+    print("* e_clk_domain_pj is an estimate: OpenSTA's power report on the gate-level VCD of the window")
+    for name, value in clk_parts.items():
+        print(f"{name} = {value:.5g}")
     print(f"e_second_pj = {sum(parts.values()):.5g}")
     return 0
 

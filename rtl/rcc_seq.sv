@@ -19,30 +19,48 @@ module rcc_seq (
     output logic        error
 );
 
+    localparam int WATCHDOG_BITS = 10;
+
     typedef enum logic [2:0] {
-        IDLE      = 3'd0,
-        PRECHARGE = 3'd1,
-        GAP       = 3'd2,
-        RUN       = 3'd3,
-        STOP      = 3'd4,
-        READY     = 3'd5
+        WAITING,
+        PRECHARGE,
+        GAP,
+        RUN,
+        STOP
     } state_t;
 
-    state_t      state, state_next;
-    logic [1:0]  phase;            // cycles spent in precharge or stop
-    logic        timed_out;        // watchdog ended the run
+    state_t      state;
     logic        reset_n;
     logic        finish_sync;
     logic        expired;
-    logic        run_exit;
+    logic        precharged;
+    logic        stop_late;        // second cycle of stop
+    logic        state_enable;
     logic        latch_code;
     logic        gclk_state;
     logic        gclk_code;
+    logic [15:0] code_latched;
+
+    // STATE FROM THE CONTROL LINES
+    // The lines to the core are the state register, so every one of them
+    // comes straight from a flip-flop and no extra state bits are clocked.
+    always_comb
+        if (ring_en)
+            state = RUN;
+        else if (!pre_n)
+            state = PRECHARGE;
+        else if (rel && tc_rst_n)
+            state = GAP;
+        else if (tc_rst_n)
+            state = STOP;
+        else
+            state = WAITING;
 
     // RESET SYNCHRONISER
+    // Clocked from the state gate, which stays open while reset_n is low.
     logic [1:0] reset_pipe;
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge gclk_state or negedge rst_n)
         if (!rst_n)
             reset_pipe <= 2'b00;
         else
@@ -63,123 +81,127 @@ module rcc_seq (
         end
 
     // WATCHDOG
-    // A ripple counter on the ungated clk, held clear outside run. It clocks
-    // about two flip-flops a cycle instead of twelve. expired rises on the
-    // 4096th clk rise of the run, settles well inside one clk period and
-    // holds until ring_en falls.
-    logic [11:0] watchdog;
+    // A ripple counter on the ungated clk, so that only its first stage sees
+    // every clk edge. It runs from the start edge to ready and also times
+    // the precharge. expired rises on the 1024th clk rise after the start
+    // edge (85 us at 12 MHz, 2.4 times the longest conversion) and settles
+    // well inside one clk period.
+    logic                     busy;
+    logic [WATCHDOG_BITS-1:0] watchdog;
 
-    always_ff @(posedge clk or negedge ring_en)
-        if (!ring_en)
+    assign busy = rel | tc_rst_n;
+
+    always_ff @(posedge clk or negedge busy)
+        if (!busy)
             watchdog[0] <= 1'b0;
         else
             watchdog[0] <= ~watchdog[0];
 
-    for (genvar i = 1; i < 12; i++) begin : g_watchdog
-        always_ff @(negedge watchdog[i-1] or negedge ring_en)
-            if (!ring_en)
+    for (genvar i = 1; i < WATCHDOG_BITS; i++) begin : g_watchdog
+        always_ff @(negedge watchdog[i-1] or negedge busy)
+            if (!busy)
                 watchdog[i] <= 1'b0;
             else
                 watchdog[i] <= ~watchdog[i];
     end
 
-    always_ff @(negedge watchdog[11] or negedge ring_en)
-        if (!ring_en)
+    always_ff @(negedge watchdog[WATCHDOG_BITS-1] or negedge busy)
+        if (!busy)
             expired <= 1'b0;
         else
             expired <= 1'b1;
 
+    assign precharged = watchdog[1:0] == 2'b11;
+
     // CLOCK GATES
-    // The state clock runs only while a step is timed (precharge, gap, stop)
-    // and on the edges that start or end a conversion, so it is stopped
-    // through run, idle and ready. Only the finish synchroniser, the reset
-    // synchroniser and the watchdog see every clk edge.
-    assign run_exit   = (state == RUN) & (finish_sync | expired);
-    assign latch_code = (state == STOP) & (phase == 2'd1);
-
-    logic state_enable;
-
+    // The state clock runs only on the edges that change the state, and the
+    // code gate hangs off it, so during run only the finish synchroniser,
+    // the watchdog's first stage and the state gate's latch see clk.
     always_comb
         case (state)
-            IDLE, READY: state_enable = start;
-            RUN:         state_enable = finish_sync | expired;
-            default:     state_enable = 1'b1;
+            WAITING:   state_enable = start;
+            PRECHARGE: state_enable = precharged;
+            RUN:       state_enable = finish_sync | expired;
+            default:   state_enable = 1'b1;
         endcase
 
-    rcc_clkgate state_gate (.clk(clk), .enable(state_enable), .gclk(gclk_state));
-    rcc_clkgate code_gate  (.clk(clk), .enable(latch_code),   .gclk(gclk_code));
+    assign latch_code = (state == STOP) & stop_late;
 
-    // NEXT STATE
-    always_comb begin
-        state_next = state;
-        case (state)
-            IDLE, READY: if (start)            state_next = PRECHARGE;
-            PRECHARGE:   if (phase == 2'd3)    state_next = GAP;
-            GAP:                               state_next = RUN;
-            RUN:         if (run_exit)         state_next = STOP;
-            STOP:        if (phase == 2'd1)    state_next = READY;
-            default:                           state_next = IDLE;
-        endcase
-    end
+    rcc_clkgate state_gate (.clk(clk),        .enable(state_enable | !reset_n), .gclk(gclk_state));
+    rcc_clkgate code_gate  (.clk(gclk_state), .enable(latch_code),              .gclk(gclk_code));
 
-    // STATE REGISTERS
+    // SEQUENCE
+    // clr_n and tc_rst_n are released in gap, one cycle before ring_en rises.
     always_ff @(posedge gclk_state or negedge reset_n)
         if (!reset_n) begin
-            state     <= IDLE;
-            phase     <= 2'd0;
-            timed_out <= 1'b0;
+            pre_n     <= 1'b1;
+            rel       <= 1'b0;
+            ring_en   <= 1'b0;
+            tc_rst_n  <= 1'b0;
+            stop_late <= 1'b0;
             ready     <= 1'b0;
             error     <= 1'b0;
-        end else begin
-            state <= state_next;
-            phase <= (state_next == state) ? phase + 2'd1 : 2'd0;
+        end else
+            case (state)
+                WAITING:
+                    if (start) begin
+                        pre_n <= 1'b0;
+                        rel   <= 1'b1;
+                        ready <= 1'b0;
+                        error <= 1'b0;
+                    end
+                PRECHARGE:
+                    if (precharged) begin
+                        pre_n    <= 1'b1;
+                        tc_rst_n <= 1'b1;
+                    end
+                GAP:
+                    ring_en <= 1'b1;
+                RUN:
+                    if (finish_sync | expired) begin
+                        ring_en <= 1'b0;
+                        rel     <= 1'b0;
+                        error   <= ~finish_sync;
+                    end
+                STOP:
+                    if (stop_late) begin
+                        tc_rst_n  <= 1'b0;
+                        stop_late <= 1'b0;
+                        ready     <= 1'b1;
+                        error     <= error | sat;
+                    end else
+                        stop_late <= 1'b1;
+                default: ;
+            endcase
 
-            if (run_exit)
-                timed_out <= ~finish_sync;
+    assign rel_n = ~rel;
 
-            if (latch_code) begin
-                ready <= 1'b1;
-                error <= timed_out | sat;
-            end else if (state_next == PRECHARGE) begin
-                ready <= 1'b0;
-                error <= 1'b0;
-            end
-        end
-
-    // CONTROL OUTPUTS
-    // Registered from the next state so that every line to the core changes
-    // only on a clk edge. clr_n and tc_rst_n are released in gap, one cycle
-    // before ring_en rises. clr_n stays high in ready so that the code
-    // register never races the counter clear.
-    logic releasing;
-    logic comparing;
-
-    assign releasing = (state_next == PRECHARGE) | (state_next == GAP) | (state_next == RUN);
-    assign comparing = (state_next == GAP) | (state_next == RUN) | (state_next == STOP);
-
-    always_ff @(posedge gclk_state or negedge reset_n)
-        if (!reset_n) begin
-            pre_n    <= 1'b1;
-            rel      <= 1'b0;
-            rel_n    <= 1'b1;
-            ring_en  <= 1'b0;
-            tc_rst_n <= 1'b0;
-            clr_n    <= 1'b0;
-        end else begin
-            pre_n    <= state_next != PRECHARGE;
-            rel      <= releasing;
-            rel_n    <= !releasing;
-            ring_en  <= state_next == RUN;
-            tc_rst_n <= comparing;
-            clr_n    <= comparing | (state_next == READY);
-        end
+    // The counter is cleared in precharge and under reset, and holds its
+    // count through ready so that the code register never races the clear.
+    assign clr_n = pre_n & reset_n;
 
     // CODE REGISTER
-    // count is frozen by now because the ring stopped two cycles ago.
+    // count reaches the register's D pins only once rel has fallen, so
+    // nothing here follows the ring. It is frozen by the latch edge because
+    // the ring stopped two cycles earlier. The hold gates are kit AND2 cells
+    // because synthesis otherwise picks nor2b, whose inverting input toggles
+    // an inner inverter on every count.
+    logic [15:0] count_held;
+
+    for (genvar i = 0; i < 16; i++) begin : g_hold
+`ifdef SYNTHESIS
+        sky130_fd_sc_hd__and2_1 hold (.A(count[i]), .B(rel_n), .X(count_held[i]));
+`else
+        assign count_held[i] = count[i] & rel_n;
+`endif
+    end
+
     always_ff @(posedge gclk_code or negedge reset_n)
         if (!reset_n)
-            code <= 16'h0000;
+            code_latched <= 16'h0000;
         else
-            code <= (timed_out | sat) ? 16'hFFFF : count;
+            code_latched <= count_held;
+
+    assign code = code_latched | {16{error}};
 
 endmodule

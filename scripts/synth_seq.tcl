@@ -18,4 +18,3 @@ yosys rename -enumerate
 
 tee -o $out/rcc_seq_stat.txt stat -liberty $liberty
 write_verilog -noattr $out/rcc_seq_synth.v
-write_json $out/rcc_seq_synth.json

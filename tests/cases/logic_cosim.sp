@@ -10,7 +10,7 @@ rcc_digital in d_cosim: one good conversion, one without finish, one good conver
 * clk rises at k x 100 ns. A start sampled on the edge at t gives ring_en at t + 500 ns.
 .param start1=520n
 .param start2=4020n
-.param start3=415020n
+.param start3=108020n
 .param ring1={start1+640n}
 .param ring2={start2+640n}
 .param ring3={start3+640n}
@@ -43,7 +43,7 @@ vring3 ring_src ring_b PULSE(0 {vdd} {ring3} {edge} {edge} {ring_period/2-edge} 
 
 * INPUT DRIVERS
 * clk drives its bridge without a kit buffer because the buffer's edges more than double
-* the time steps of the 4096-cycle watchdog run
+* the time steps of the 1024-cycle watchdog run
 rclk clk_src clk 100
 rrst rst_src rst_in 100
 rstart start_src start_in 100
@@ -105,7 +105,7 @@ xoc15 a_code15 vss vss vdd vdd code15 sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save clk_ring ring_en ready error tc_rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15
-tran 10n 418.6u
+tran 10n 111.6u
 
 * RISES GIVEN
 * Rises of the buffered clk_ring in each conversion's window, counted from the samples
@@ -115,8 +115,8 @@ let before = last - 1
 let rising = (high[1,last] - high[0,before]) gt 0.5
 let later = time[1,last]
 let given1 = mean(rising * (later lt 4u)) * length(rising)
-let given2 = mean(rising * (later gt 4u) * (later lt 415u)) * length(rising)
-let given3 = mean(rising * (later gt 415u)) * length(rising)
+let given2 = mean(rising * (later gt 4u) * (later lt 108u)) * length(rising)
+let given3 = mean(rising * (later gt 108u)) * length(rising)
 
 * READ BACK
 * Each read is unset first and counted after, so a failed meas can neither leave
@@ -126,7 +126,7 @@ let readies = vector(3)
 let errors = vector(3)
 let complete = vector(3)
 let case = 0
-foreach read 3.6u 414.9u 418.5u
+foreach read 3.6u 107.9u 111.5u
   unlet ready_bit error_bit
   let code = 0
   let weight = 1

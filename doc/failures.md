@@ -66,3 +66,41 @@ expiry that ends the run. That period is only just shorter than t_R, so the Schm
 fall and the NOR with ph pulls ref back low as ph rises. The shadow flip-flop did not toggle on it in any
 run so far, but a runt on a clock is the metastable case that the comparator must settle within one ring
 period. It is open: the logic bench and a sweep of the expiry against the ring edge must show it.
+
+## Logic energy after the clk-domain rework
+
+The clk domain was reworked so that nothing in it follows the ring. The state clock runs only on the
+edges that change the state, the code register loads once, error carries timeout and saturation, and
+the watchdog (a 10-stage ripple counter, 1024 clk rises, 85 us at 12 MHz) also times the precharge. The
+estimate now comes from OpenSTA's power report on the gate-level VCD of the judged window.
+
+Energy bench, tt, schematic, 200 ps maximum step (signoff sim): code 150, window 3.81 us (38 clk
+cycles), 119.8 pJ on the second conversion. The parts are 77.8 pJ analog, 21.9 pJ counter, 0.26 pJ
+output cells and 19.8 pJ clk domain, estimated (flip-flops 12.2, clock gates 2.0, combinational 2.5,
+nets 7.1 of it, input nets included). The first cut's bench printed 33.1 pJ for the clk domain.
+
+Still over the 5 pJ budget of the clk domain. About 520 fJ a clk cycle go on the run's clocks: the
+watchdog's ripple chain (about 160 fJ, twice its first stage), the two finish synchroniser flip-flops
+(about 85 fJ), the clk net with its four pins (45 fJ), the state gate's latch (35 fJ) and the count
+lines into the code register's hold gates. The state edges (six a conversion) add about 0.5 pJ each.
+Fewer clk cycles in run (a shorter conversion) is the largest lever left. Clocking the finish
+synchroniser from the watchdog's first stage would save about 1.5 pJ for up to two cycles of latency.
+
+## Hold gates on the count chosen as nor2b
+
+`count & ~ring_en` in front of the code register was mapped to nor2b with the count on the inverting
+input, so an inner inverter toggled on every count. A gate-level Icarus run with 170 counts at 100 MHz,
+read by OpenSTA, put 5.4 fJ on each count toggle there, more than a bare D pin.
+
+Fix: kit and2_1 cells with rel_n as the hold input, instantiated under SYNTHESIS. The same run fell
+from 17.9 pJ to 16.3 pJ.
+
+## Energy bench steps
+
+With the maximum step at 100 ps the energy bench took 15.1 CPU minutes (signoff sim, tt), more than
+the 13.4 minutes of the first cut. It now runs at 200 ps with the second start at 5.02 us and the run
+ending at 10 us, in 12.3 CPU minutes.
+
+A hand run of the same deck without signoff's start-up file (`set ngbehavior=hsa` missing) gave code
+158 in both conversions instead of 150, with the expiry lost for eight ring periods. Hand runs of kit
+decks need the same start-up file as signoff's runs.
