@@ -99,7 +99,9 @@ from 17.9 pJ to 16.3 pJ.
 
 With the maximum step at 100 ps the energy bench took 15.1 CPU minutes (signoff sim, tt), more than
 the 13.4 minutes of the first cut. It now runs at 200 ps with the second start at 5.02 us and the run
-ending at 10 us, in 12.3 CPU minutes.
+ending at 10 us, in 12.3 CPU minutes. Halving the step to 100 ps (ENERGY_MAX_STEP=100e-12 in the
+environment of signoff sim) moved e_second_pj from 119.79 to 119.62 pJ (-0.14%), with the same code of 150
+and the same window, in 17.0 CPU minutes.
 
 A hand run of the same deck without signoff's start-up file (`set ngbehavior=hsa` missing) gave code
 158 in both conversions instead of 150, with the expiry lost for eight ring periods. Hand runs of kit
