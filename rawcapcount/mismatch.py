@@ -14,6 +14,11 @@ from rawcapcount.ngspice import run
 RAILS = (0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20)
 EXPIRY_RAIL = 0.8  # at ss, 0 C the ring runs here with periods of about 250 ns, well past t_R
 
+# Largest time steps, each set by the edges it must resolve. The step check runs once with a scale of 0.5.
+STEP_SCALE = float(os.environ.get("MISMATCH_STEP_SCALE", "1"))
+EXPIRY_STEP = 50e-12  # ph and ref edges of about 0.5 ns at VDD
+SWEEP_STEPS = 4000  # a window holds about eight periods, so 500 steps a period
+
 DECK = """mismatch {label}
 .include "{header}"
 {extra}
@@ -46,7 +51,7 @@ save v(clk_ring) v(xcore.ph) v(xcore.ref)
 alterparam rail = {expiry}
 alterparam run_tc = 1
 reset
-tran 0.5n {expiry_stop}
+tran {expiry_step} {expiry_stop} 0 {expiry_step}
 wrdata {folder}/{label}_expiry v(clk_ring) v(xcore.ph) v(xcore.ref)
 rusage everything
 quit
@@ -56,7 +61,7 @@ quit
 
 SWEEP = """alterparam rail = {rail}
 reset
-tran {step} {stop}
+tran {step} {stop} 0 {step}
 wrdata {folder}/{label}_rail_{rail:.2f} v(clk_ring)
 """
 
@@ -67,12 +72,13 @@ def window(rail):
 
 
 def deck(label, folder, vdd, header, netlist, nominal):
-    sweep = "".join(SWEEP.format(rail=rail, step=f"{window(rail) / 4000:.4g}", stop=f"{window(rail):.4g}", folder=folder, label=label) for rail in RAILS)
+    sweep = "".join(SWEEP.format(rail=rail, step=f"{window(rail) / SWEEP_STEPS * STEP_SCALE:.4g}", stop=f"{window(rail):.4g}", folder=folder, label=label) for rail in RAILS)
     cells = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     # The last .param wins, so this turns the sample's mismatch off for the nominal run.
     extra = ".param mc_mm_switch=0" if nominal else ""
     return DECK.format(label=label, header=header, extra=extra, netlist=netlist, cells=cells, vdd=vdd, first=RAILS[0],
-                       sweep=sweep, expiry=EXPIRY_RAIL, expiry_stop="3u", folder=folder)
+                       sweep=sweep, expiry=EXPIRY_RAIL, expiry_stop="3u",
+                       expiry_step=f"{EXPIRY_STEP * STEP_SCALE:.4g}", folder=folder)
 
 
 def crossing(folder, label, vdd):
