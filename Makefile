@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := rcc_switch rcc_ring rcc_ls rcc_ref rcc_dff rcc_inv rcc_xor2
+LEAVES := rcc_switch rcc_ring rcc_ls rcc_ref rcc_dff rcc_inv rcc_xor2 rcc_delay
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/rawcapcount.toml
 

@@ -9,7 +9,7 @@
 .subckt rcc_core VDD VSS VRING RING_EN TC_RST_N TRIM0 TRIM1 TRIM2 CLK_RING FINISH
 xring VRING VSS RING_EN FINISH_N TAPA TAPB rcc_ring
 xls VDD VSS TAPA TAPB CLK_RING rcc_ls
-xref VDD VSS PH TRIM0 TRIM1 TRIM2 REF rcc_ref
+xref VDD VSS PH TC_RST_N TRIM0 TRIM1 TRIM2 REF rcc_ref
 xtc VDD VSS CLK_RING REF TC_RST_N PH FINISH FINISH_N rcc_tc
 
 * ESTIMATED WIRE LOADS

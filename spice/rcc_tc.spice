@@ -1,3 +1,5 @@
+.include ../build/xschem/rcc_delay.spice
+
 .subckt rcc_tc VDD VSS CLK_RING REF RST_N PH FINISH FINISH_N
 
 * PHASE TOGGLE
@@ -5,8 +7,11 @@ xdff1 VDD VSS PH CLK_RING RST_N q1 q1_n rcc_dff
 xinv VDD VSS q1 PH rcc_inv
 
 * SHADOW AND MAIN
+* main takes the shadow through a delay longer than the XOR's, so a shadow toggle that main catches on
+* a ring edge has always reached the finish flip-flop by then, and no expiry is lost between the two.
 xdff3 VDD VSS shadow_n REF RST_N shadow shadow_n rcc_dff
-xdff2 VDD VSS shadow CLK_RING RST_N main main_n rcc_dff
+xdelay VDD VSS shadow shadow_late rcc_delay
+xdff2 VDD VSS shadow_late CLK_RING RST_N main main_n rcc_dff
 
 * EXPIRY DETECT
 xxor VDD VSS main shadow mismatch rcc_xor2
@@ -20,6 +25,7 @@ cw_ph PH VSS 2f
 cw_q1 q1 VSS 1f
 cw_shadow shadow VSS 1.5f
 cw_shadow_n shadow_n VSS 1f
+cw_shadow_late shadow_late VSS 1f
 cw_main main VSS 1f
 cw_mismatch mismatch VSS 1f
 cw_finish FINISH VSS 2f

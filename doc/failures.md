@@ -66,3 +66,47 @@ expiry that ends the run. That period is only just shorter than t_R, so the Schm
 fall and the NOR with ph pulls ref back low as ph rises. The shadow flip-flop did not toggle on it in any
 run so far, but a runt on a clock is the metastable case that the comparator must settle within one ring
 period. It is open: the logic bench and a sweep of the expiry against the ring edge must show it.
+
+## Reference latch clear and the lost expiry
+
+These were met while repairing the comparator's decision near a ring edge. All runs are on the schematic.
+
+A one-shot at the start of each window (three inverters and a NAND2 on PH falling) was tried first to
+clear the new latch on REF. Hand runs of the reference alone showed two faults. At slow the 160 ps pulse
+did not flip the latch, and REF stayed high into the next window. Each PH cycle also cost 26 to 46 fJ in
+the one-shot, which the reference's 80 fJ a cycle cannot carry. A version with a long-channel nfet
+starving one inverter gave no delay at all, because that device's channel charge shared onto the node at
+once.
+
+Fix: the latch is cleared by PH falling only after PH has been high with the latch set (an armed flag
+set by the latch and PH, reset by the latch). The clear ends by itself once the latch has flipped, so it
+has no width to get wrong, and nothing in the latch toggles in a window that does not expire. The ref
+bench shows REF held through the hold phase and cleared in the next window at the five corners.
+
+The first expiry sweep (signoff sim expiry --corner tt, 69 runs) then showed the lost expiry of the
+first cut without any runt. Where the shadow toggled 0.1 to 0.4 ns before a ring edge, the main
+flip-flop caught it on that edge but the finish flip-flop missed the XOR, which settles later. The XOR
+fell again, and finish came two edges later, so the finish index read 10, 12, 11 as the start voltage
+rose (monotonic = 0).
+
+Fix: the main flip-flop takes the shadow through rcc_delay, two long-channel inverters that are slower
+than the XOR. When main catches a toggle, the finish flip-flop has caught the XOR too. When it misses,
+finish comes one edge later (an odd code). The sweep at tt, slow_low_rc and fast_high_rc is monotonic
+after the fix.
+
+## Reference capacitor units and the t_R spread
+
+With 2 um x 2 um units the kit's MIM model adds its 0.15 um edge bias to each side, so a unit is
+9.2 fF at tt and moves by +22% and -19% at the cap corners, against +12% and -11% for a large plate.
+Now that the array sets most of CR, t_R (ref bench, default trim) is 45.4 ns at slow and 26.0 ns at
+slow_low_rc, a spread of 1.75. That is a little more than the 1.69 that the budget assumed, so the code at
+slow_low_rc has less margin than planned. Larger units narrow the spread only a little (the product of
+the R and C corners falls from 2.0 to 1.9 with 3 um units) and cost reference energy in proportion, so
+the units stay at 2 um.
+
+## Hand runs without the kit's ngspice behaviour
+
+A hand run of tests/cases/ref_check.sp gave t_R = 43.2 ns at tt where the ref bench gave 39.3 ns from
+the same netlist. signoff starts ngspice with set ngbehavior=hsa, as the kit's own start-up file does,
+and the hand run had no .spiceinit. Hand runs of the xschem netlists must use the same start-up lines
+(set ngbehavior=hsa in a .spiceinit found through SPICE_USERINIT_DIR); with them ref_check gives 39.5 ns.
