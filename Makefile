@@ -7,7 +7,7 @@ LEAVES := rcc_switch rcc_ring rcc_ls rcc_ref rcc_dff rcc_inv rcc_xor2 rcc_delay
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/rawcapcount.toml
 
-.PHONY: all netlists convert conv100 crossings test pytest signoff plots clean
+.PHONY: all netlists layout convert conv100 crossings test pytest signoff plots clean
 all: netlists logic
 
 # LEAF NETLISTS
@@ -22,6 +22,29 @@ build/xschem/%.spice: xschem/%.sch
 	@! grep -q 'FLOATING\|ERROR' build/xschem/$*.log || { cat build/xschem/$*.log; rm -f $@; exit 1; }
 
 include mk/logic.mk
+
+# LAYOUT
+# Magic draws the core into build/layout from fresh cells; a stale .mag there makes gds write fail.
+# LVS takes a flat copy of the core's netlist without its estimated wire loads.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/rcc_core.gds build/layout/rcc_core_lvs.spice doc/rcc_core_layout.png
+
+build/layout/rcc_core.gds: layout/rcc_core.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rcc_core.tcl > magic.log 2>&1
+	@grep '^DRC count' build/layout/magic.log
+	@test -s $@ || { cat build/layout/magic.log; exit 1; }
+
+build/layout/rcc_core_lvs.spice: spice/rcc_core.spice spice/rcc_tc.spice $(NETLISTS)
+	@mkdir -p build/layout
+	cd spice && awk 'function inline(file,  line, word) { \
+	    while ((getline line < file) > 0) { \
+	        if (line ~ /^\.include /) { split(line, word, " "); inline(word[2]) } else print line } \
+	    close(file) } BEGIN { inline("rcc_core.spice") }' | grep -v '^[Cc]' > ../$@
+
+doc/rcc_core_layout.png: build/layout/rcc_core.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # RUNS
 convert: all

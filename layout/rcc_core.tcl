@@ -1,0 +1,596 @@
+snap internal
+
+# UNIT SIZES
+set mim_unit 2.0
+set mim_pattern {B T2 T1 B T2 T0 T2 B T1 T2 B}
+set mim_nets {B VSS T0 BOT0 T1 BOT1 T2 BOT2}
+set res_length 530
+set res_segments 20
+set res_pitch 1.5
+
+# HELPERS
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+# ROW CELLS
+# nfets stand on a substrate-tap rail at the bottom and pfets hang from an nwell-tap rail at the top.
+# Every terminal drops an m2 column into the m3 track of its net in the channel between the rows, or
+# onto its rail; a net listed as full gets a track across the cell for the level above.
+proc row_begin {name nmax pmax tracks {full {}}} {
+    global row
+    load $name -force
+    array unset row
+    set row(name) $name
+    set row(x) 2.4
+    set row(stubs) {}
+    set row(reach) {}
+    set row(full) $full
+    set row(segments) {}
+    set row(segstart) 0.3
+    set row(ynb) 0.9
+    set row(yn) [expr {$row(ynb) + 0.44}]
+    set ch0 [expr {$row(yn) + $nmax + 0.46 + 0.5}]
+    set k 0
+    foreach net $tracks {
+        set row(track,$net) [expr {$ch0 + 0.3 + 0.8*$k}]
+        incr k
+    }
+    set row(chtop) [expr {$ch0 + 0.8*$k}]
+    set row(yp) [expr {$row(chtop) + 0.5 + 0.46}]
+    set row(rail) [expr {$row(yp) + $pmax + 0.8}]
+}
+
+proc place_mos {type name w l g s d} {
+    global row
+    set xs [expr {$row(x) + 0.58}]
+    set xc [expr {$xs + $l/2.0 + 0.145}]
+    set xd [expr {$xc + $l/2.0 + 0.145}]
+    set xg [expr {$xs - 0.45}]
+    set p [sky130::sky130_fd_pr__${type}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p guard 0
+    if {[string match n* $type]} {
+        dict set p topc 0
+        set bx [expr {$xc - ($l + 0.58)/2.0}]
+        box ${bx}um $row(ynb)um ${bx}um $row(ynb)um
+        magic::gencell sky130::sky130_fd_pr__$type $name {*}$p
+        set y0 $row(yn)
+        set ydpad [expr {$y0 + $w + 0.30}]
+        set yg [expr {$row(ynb) + 0.165}]
+        set band [list [expr {$row(ynb) + 0.05}] [expr {$row(ynb) + 0.28}]]
+        rect m1 [expr {$xd - 0.115}] [expr {$y0 + $w - 0.01}] [expr {$xd + 0.115}] $ydpad
+    } else {
+        dict set p botc 0
+        set bx [expr {$xc - ($l + 0.58)/2.0 - 0.18}]
+        set by [expr {$row(yp) - 0.31}]
+        box ${bx}um ${by}um ${bx}um ${by}um
+        magic::gencell sky130::sky130_fd_pr__$type $name {*}$p
+        set y0 $row(yp)
+        set ydpad [expr {$y0 - 0.30}]
+        set yg [expr {$y0 + $w + 0.32}]
+        set band [list [expr {$y0 + $w + 0.205}] [expr {$y0 + $w + 0.435}]]
+        rect m1 [expr {$xd - 0.115}] $ydpad [expr {$xd + 0.115}] [expr {$y0 + 0.01}]
+    }
+
+    # gate escapes past the source
+    rect m1 [expr {$xg - 0.13}] [lindex $band 0] [expr {$xc - 0.1}] [lindex $band 1]
+    via1 $xg $yg
+    via1 $xs [expr {$y0 + $w/2.0}]
+    via1 $xd $ydpad
+    lappend row(stubs) [list $xg $yg $g] [list $xs [expr {$y0 + $w/2.0}] $s] [list $xd $ydpad $d]
+    set row(x) [expr {$xd + 0.145 + 0.3}]
+}
+
+proc nmos {name w l g s d} { place_mos nfet_01v8_lvt $name $w $l $g $s $d }
+proc pmos {name w l g s d} { place_mos pfet_01v8 $name $w $l $g $s $d }
+
+proc stub {x y net} {
+    global row
+    lappend row(stubs) [list $x $y $net]
+}
+
+proc reach {net x} {
+    global row
+    lappend row(cols,$net) $x
+}
+
+# The top rail and its nwell end here and a new one starts for another supply; the gap keeps the two
+# nwells 1.27 um apart.
+proc row_split {net} {
+    global row
+    lappend row(segments) [list $row(segstart) [expr {$row(x) + 0.2}] $row(topnet)]
+    set row(x) [expr {$row(x) + 2.0}]
+    set row(segstart) [expr {$row(x) - 0.3}]
+    set row(x) [expr {$row(x) + 1.6}]
+    set row(topnet) $net
+}
+
+proc tap_strip {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
+    rect li [expr {$x1 + 0.085}] [expr {$y1 + 0.085}] [expr {$x2 - 0.085}] [expr {$y2 - 0.085}]
+    rect mcon [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+proc tap_rail {x1 x2 y kind} {
+    if {$kind eq "p"} {
+        rect psd [expr {$x1 + 0.3}] [expr {$y + 0.05}] [expr {$x2 - 0.3}] [expr {$y + 0.45}]
+        rect psc [expr {$x1 + 0.42}] [expr {$y + 0.165}] [expr {$x2 - 0.42}] [expr {$y + 0.335}]
+    } else {
+        rect nsd [expr {$x1 + 0.3}] [expr {$y + 0.05}] [expr {$x2 - 0.3}] [expr {$y + 0.45}]
+        rect nsc [expr {$x1 + 0.42}] [expr {$y + 0.165}] [expr {$x2 - 0.42}] [expr {$y + 0.335}]
+    }
+    rect li [expr {$x1 + 0.34}] [expr {$y + 0.085}] [expr {$x2 - 0.34}] [expr {$y + 0.415}]
+    rect mcon [expr {$x1 + 0.42}] [expr {$y + 0.165}] [expr {$x2 - 0.42}] [expr {$y + 0.335}]
+    rect m1 $x1 $y $x2 [expr {$y + 0.5}]
+}
+
+proc row_end {vss {railx {}}} {
+    global row cellinfo
+    if {$railx eq ""} { set railx [expr {$row(x) + 0.5}] }
+    lappend row(segments) [list $row(segstart) $railx $row(topnet)]
+    set name $row(name)
+    set r $row(rail)
+
+    # rails
+    tap_rail 0.3 $railx 0.0 p
+    stack 0.6 0.25
+    set cellinfo($name,$vss) 0.25
+    foreach seg $row(segments) {
+        lassign $seg xa xb net
+        rect nwell $xa [expr {$row(yp) - 0.31}] $xb [expr {$r + 0.7}]
+        tap_rail $xa $xb $r n
+        stack [expr {$xa + 1.1}] [expr {$r + 0.25}]
+        set railnet($net) 1
+        set cellinfo($name,$net) [expr {$r + 0.25}]
+        set cellinfo($name,$net,x) [expr {$xa + 1.1}]
+        box [expr {$xa + 0.5}]um ${r}um [expr {$xa + 0.8}]um [expr {$r + 0.5}]um
+        label $net c metal1
+    }
+    box 0.3um 0um 0.6um 0.5um
+    label $vss c metal1
+
+    # a VSS track, where there is one, is tied to the bottom rail
+    if {[info exists row(track,$vss)]} {
+        rect m2 1.35 0.25 1.55 $row(track,$vss)
+        via1 1.45 0.25
+        via2 1.45 $row(track,$vss)
+        reach $vss 1.45
+    }
+
+    # columns
+    foreach s $row(stubs) {
+        lassign $s x y net
+        if {$net eq $vss && ![info exists row(track,$vss)]} {
+            rect m2 [expr {$x - 0.1}] 0.25 [expr {$x + 0.1}] $y
+            via1 $x 0.25
+        } elseif {[info exists railnet($net)]} {
+            rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$r + 0.25}]
+            via1 $x [expr {$r + 0.25}]
+        } else {
+            set yt $row(track,$net)
+            rect m2 [expr {$x - 0.1}] [expr {min($y, $yt)}] [expr {$x + 0.1}] [expr {max($y, $yt)}]
+            via2 $x $yt
+            reach $net $x
+        }
+    }
+
+    # tracks
+    if {[info exists row(equal)]} {
+        set longest 0
+        foreach net $row(equal) {
+            set xs $row(cols,$net)
+            set longest [expr {max($longest, [tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs] + 0.37)}]
+        }
+        foreach net $row(equal) { set row(length,$net) $longest }
+    }
+    foreach net $row(full) {
+        reach $net 2.0
+        reach $net [expr {$railx - 0.4}]
+    }
+    foreach key [array names row track,*] {
+        set net [string range $key 6 end]
+        set yt $row($key)
+        set cellinfo($name,track,$net) $yt
+        if {![info exists row(cols,$net)]} { continue }
+        set xa [expr {[tcl::mathfunc::min {*}$row(cols,$net)] - 0.185}]
+        set xb [expr {[tcl::mathfunc::max {*}$row(cols,$net)] + 0.185}]
+        if {[info exists row(length,$net)]} { set xb [expr {$xa + $row(length,$net)}] }
+        if {$xb - $xa < 0.7} { set xb [expr {$xa + 0.7}] }
+        set row(span,$net) [list $xa $xb]
+        rect m3 $xa [expr {$yt - 0.185}] $xb [expr {$yt + 0.185}]
+        box ${xa}um [expr {$yt - 0.185}]um ${xb}um [expr {$yt + 0.185}]um
+        label $net c metal3
+    }
+    set cellinfo($name,width) $railx
+    set cellinfo($name,height) [expr {$r + 0.7}]
+    save $name
+}
+
+# Tracks listed here are drawn equally long, as long as the longest of them.
+proc equal_tracks {nets} {
+    global row
+    set row(equal) $nets
+}
+
+# FLIP-FLOP
+# Drawn once and placed four times in the comparator row.
+set dff_tracks {D CLK RST_N clk_n master_in master_keep_p master_keep_n master master_stack
+    slave_in slave_keep_p slave_keep_n slave_stack Q QN}
+set tc_nmax 0.42
+set tc_pmax 0.84
+row_begin rcc_dff $tc_nmax $tc_pmax $dff_tracks {D CLK RST_N Q QN}
+set row(topnet) VDD
+pmos M1 0.42 0.15 CLK VDD clk_n                 ;# W 0.42 L 0.15
+nmos M2 0.42 0.15 CLK VSS clk_n                 ;# W 0.42 L 0.15
+pmos M4 0.42 0.15 CLK master_in D               ;# W 0.42 L 0.15
+nmos M3 0.42 0.15 clk_n D master_in             ;# W 0.42 L 0.15
+pmos M5 0.42 0.15 master_in VDD master          ;# W 0.42 L 0.15
+pmos M6 0.42 0.15 RST_N VDD master              ;# W 0.42 L 0.15
+nmos M7 0.42 0.15 master_in master_stack master ;# W 0.42 L 0.15
+nmos M8 0.42 0.15 RST_N VSS master_stack        ;# W 0.42 L 0.15
+pmos M9 0.42 0.15 master VDD master_keep_p      ;# W 0.42 L 0.15
+pmos M10 0.42 0.15 clk_n master_keep_p master_in ;# W 0.42 L 0.15
+nmos M11 0.42 0.15 CLK master_keep_n master_in  ;# W 0.42 L 0.15
+nmos M12 0.42 0.15 master VSS master_keep_n     ;# W 0.42 L 0.15
+pmos M14 0.42 0.15 clk_n master slave_in        ;# W 0.42 L 0.15
+nmos M13 0.42 0.15 CLK slave_in master          ;# W 0.42 L 0.15
+pmos M15 0.42 0.15 slave_in VDD Q               ;# W 0.42 L 0.15
+nmos M16 0.42 0.15 slave_in VSS Q               ;# W 0.42 L 0.15
+pmos M17 0.42 0.15 Q VDD slave_keep_p           ;# W 0.42 L 0.15
+pmos M18 0.42 0.15 RST_N VDD slave_keep_p       ;# W 0.42 L 0.15
+pmos M19 0.42 0.15 CLK slave_keep_p slave_in    ;# W 0.42 L 0.15
+nmos M20 0.42 0.15 clk_n slave_keep_n slave_in  ;# W 0.42 L 0.15
+nmos M21 0.42 0.15 Q slave_stack slave_keep_n   ;# W 0.42 L 0.15
+nmos M22 0.42 0.15 RST_N VSS slave_stack        ;# W 0.42 L 0.15
+pmos M23 0.42 0.15 Q VDD QN                     ;# W 0.42 L 0.15
+nmos M24 0.42 0.15 Q VSS QN                     ;# W 0.42 L 0.15
+row_end VSS
+
+# INVERTER AND XOR
+# Same rail heights and channel as the flip-flop, so the comparator row abuts.
+row_begin rcc_inv $tc_nmax $tc_pmax $dff_tracks {A Y}
+set row(track,A) $row(track,D)
+set row(track,Y) $row(track,Q)
+array unset row track,D
+array unset row track,Q
+set row(topnet) VDD
+pmos M1 0.42 0.15 A VDD Y                       ;# W 0.42 L 0.15
+nmos M2 0.42 0.15 A VSS Y                       ;# W 0.42 L 0.15
+set row(x) [expr {$row(x) + 1.5}]
+row_end VSS
+
+row_begin rcc_xor2 $tc_nmax $tc_pmax $dff_tracks {A B Y nor_out}
+foreach {new old} {A D B CLK Y Q nor_out clk_n nor_mid master_in aoi_mid master aoi_stack master_stack} {
+    set row(track,$new) $row(track,$old)
+}
+foreach old $dff_tracks { array unset row track,$old }
+set row(topnet) VDD
+pmos M1 0.84 0.15 A VDD nor_mid                 ;# W 0.84 L 0.15
+pmos M2 0.84 0.15 B nor_mid nor_out             ;# W 0.84 L 0.15
+nmos M3 0.42 0.15 A VSS nor_out                 ;# W 0.42 L 0.15
+nmos M4 0.42 0.15 B VSS nor_out                 ;# W 0.42 L 0.15
+pmos M5 0.84 0.15 nor_out VDD aoi_mid           ;# W 0.84 L 0.15
+pmos M6 0.84 0.15 A aoi_mid Y                   ;# W 0.84 L 0.15
+pmos M7 0.84 0.15 B aoi_mid Y                   ;# W 0.84 L 0.15
+nmos M8 0.42 0.15 A aoi_stack Y                 ;# W 0.42 L 0.15
+nmos M9 0.42 0.15 B VSS aoi_stack               ;# W 0.42 L 0.15
+nmos M10 0.42 0.15 nor_out VSS Y                ;# W 0.42 L 0.15
+row_end VSS
+
+row_begin rcc_delay $tc_nmax $tc_pmax $dff_tracks {A Y}
+set row(track,A) $row(track,D)
+set row(track,Y) $row(track,Q)
+set row(track,middle) $row(track,clk_n)
+foreach old $dff_tracks { array unset row track,$old }
+set row(topnet) VDD
+pmos M1 0.42 1 A VDD middle                     ;# W 0.42 L 1
+nmos M2 0.42 1 A VSS middle                     ;# W 0.42 L 1
+pmos M3 0.42 1 middle VDD Y                     ;# W 0.42 L 1
+nmos M4 0.42 1 middle VSS Y                     ;# W 0.42 L 1
+row_end VSS
+
+# RING AND LEVEL SHIFTER
+# Stages interleave along the row (NAND3, 6, 1, 5, 2, 4, 3) so that every stage-to-stage wire spans
+# two stage pitches at most; the taps of stages 3 and 4 end next to the level shifter's input pair.
+row_begin rcc_ring_shifter 2.0 2.0 {N0 N1 N2 TAPA TAPB N5 N6 NS1 NS2 RING_EN FINISH_N OB O BUF CLK_RING} \
+    {RING_EN FINISH_N CLK_RING}
+set row(topnet) VRING
+pmos MP0A 0.42 0.15 N6 VRING N0                 ;# W 0.42 L 0.15
+pmos MP0B 0.42 0.15 RING_EN VRING N0            ;# W 0.42 L 0.15
+pmos MP0C 0.42 0.15 FINISH_N VRING N0           ;# W 0.42 L 0.15
+nmos MN0A 0.42 2 N6 NS1 N0                      ;# W 0.42 L 2
+nmos MN0B 1 0.15 RING_EN NS2 NS1                ;# W 1 L 0.15
+nmos MN0C 1 0.15 FINISH_N VSS NS2               ;# W 1 L 0.15
+foreach {stage in out} {6 N5 N6 1 N0 N1 5 TAPB N5 2 N1 N2 4 TAPA TAPB 3 N2 TAPA} {
+    pmos MP$stage 0.42 0.15 $in VRING $out      ;# W 0.42 L 0.15
+    nmos MN$stage 0.42 2 $in VSS $out           ;# W 0.42 L 2
+}
+equal_tracks {N0 N1 N2 N5 N6}
+row_split VDD
+nmos LSMN1 2 0.15 TAPA VSS OB                   ;# W 2 L 0.15, input pair
+nmos LSMN2 2 0.15 TAPB VSS O                    ;# W 2 L 0.15, input pair
+pmos LSMP1 0.42 1 O VDD OB                      ;# W 0.42 L 1
+pmos LSMP2 0.42 1 OB VDD O                      ;# W 0.42 L 1
+pmos LSMP3 0.84 0.15 O VDD BUF                  ;# W 0.84 L 0.15
+nmos LSMN3 0.42 0.15 O VSS BUF                  ;# W 0.42 L 0.15
+pmos LSMP4 2 0.15 BUF VDD CLK_RING              ;# W 2 L 0.15
+nmos LSMN4 1 0.15 BUF VSS CLK_RING              ;# W 1 L 0.15
+row_end VSS
+
+# REFERENCE
+row_begin rcc_ref 1.0 1.0 {PH RST_N TOP CR BOT0 BOT1 BOT2 TRIM0 TRIM1 TRIM2 X Y SO expired expired_n set_stack
+    clear_stack hold_stack hold_keep armed_n armed arm_keep arm_stack REF VSS} {PH RST_N REF TRIM0 TRIM1 TRIM2}
+set row(topnet) VDD
+pmos MSW 1 0.15 PH VDD TOP                      ;# W 1 L 0.15
+nmos MRST 1 0.15 PH VSS CR                      ;# W 1 L 0.15
+nmos MT0 0.42 0.15 TRIM0 VSS BOT0               ;# W 0.42 L 0.15
+nmos MT1 0.42 0.15 TRIM1 VSS BOT1               ;# W 0.42 L 0.15
+nmos MT2 0.42 0.15 TRIM2 VSS BOT2               ;# W 0.42 L 0.15
+pmos MP1 0.42 0.5 CR VDD Y                      ;# W 0.42 L 0.5
+pmos MP2 0.42 0.5 CR Y SO                       ;# W 0.42 L 0.5
+nmos MN2 0.42 0.5 CR X SO                       ;# W 0.42 L 0.5
+nmos MN1 0.42 2 CR VSS X                        ;# W 0.42 L 2
+nmos MN3 0.42 6 SO X VDD                        ;# W 0.42 L 6
+pmos MP3 0.42 1 SO Y VSS                        ;# W 0.42 L 1
+
+# reference latch
+pmos MS1 0.42 0.15 SO VDD expired               ;# W 0.42 L 0.15
+pmos MS2 0.42 0.15 expired_n VDD expired        ;# W 0.42 L 0.15
+nmos MS3 0.42 0.15 SO set_stack expired         ;# W 0.42 L 0.15
+nmos MS4 0.42 0.15 expired_n VSS set_stack      ;# W 0.42 L 0.15
+pmos MH1 0.42 0.15 expired VDD expired_n        ;# W 0.42 L 0.15
+pmos MH2 0.42 0.15 RST_N VDD expired_n          ;# W 0.42 L 0.15
+pmos MH3 0.42 0.15 armed_n VDD clear_stack      ;# W 0.42 L 0.15
+pmos MH4 0.42 0.15 PH clear_stack expired_n     ;# W 0.42 L 0.15
+nmos MH5 0.42 0.15 expired hold_stack expired_n ;# W 0.42 L 0.15
+nmos MH6 0.42 0.15 RST_N hold_keep hold_stack   ;# W 0.42 L 0.15
+nmos MH7 0.42 0.15 armed_n VSS hold_keep        ;# W 0.42 L 0.15
+nmos MH8 0.42 0.15 PH VSS hold_keep             ;# W 0.42 L 0.15
+pmos MA1 0.42 0.15 expired VDD armed_n          ;# W 0.42 L 0.15
+pmos MA2 0.42 0.15 armed VDD arm_keep           ;# W 0.42 L 0.15
+pmos MA3 0.42 0.15 PH arm_keep armed_n          ;# W 0.42 L 0.15
+nmos MA4 0.42 0.15 expired arm_stack armed_n    ;# W 0.42 L 0.15
+nmos MA5 0.42 0.15 PH VSS arm_stack             ;# W 0.42 L 0.15
+nmos MA6 0.42 0.15 armed VSS arm_stack          ;# W 0.42 L 0.15
+pmos MA7 0.42 0.15 armed_n VDD armed            ;# W 0.42 L 0.15
+nmos MA8 0.42 0.15 armed_n VSS armed            ;# W 0.42 L 0.15
+pmos MO1 0.42 0.15 expired_n VDD REF            ;# W 0.42 L 0.15
+nmos MO2 0.42 0.15 expired_n VSS REF            ;# W 0.42 L 0.15
+set railx [expr {$row(x) + 0.5}]
+
+# timing capacitor, common centroid about its middle unit
+# Each bottom plate is reached through the unit's own m4 strip and a via well below the unit, since
+# metal3 drawn beside a MIM counts as unrelated to it (capm.11, 1.34 um).
+set u $mim_unit
+set x [expr {$railx + 2.5}]
+set ym [expr {$row(chtop) + 2.5}]
+set first $x
+foreach group $mim_pattern {
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $u
+    dict set p l $u
+    box ${x}um ${ym}um ${x}um ${ym}um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C$group[incr mimcount($group)] {*}$p  ;# W $u L $u
+    set xb [expr {$x + $u + 1.6}]
+    set yb [expr {$ym - 1.6}]
+    rect m4 [expr {$xb - 0.2}] $yb [expr {$xb + 0.2}] [expr {$ym + 0.1}]
+    via3 $xb $yb
+    via2 $xb $yb
+    stub $xb $yb [dict get $mim_nets $group]
+    rect m4 [expr {$x + 0.5}] [expr {$ym + $u}] [expr {$x + 1.0}] [expr {$ym + $u + 1.3}]
+    set last $x
+    set x [expr {$x + $u + 3.2}]
+}
+set ycr [expr {$ym + $u + 0.8}]
+rect m4 [expr {$first - 1.5}] $ycr [expr {$last + 1.0}] [expr {$ycr + 0.5}]
+rect m4 [expr {$first - 1.5}] $row(track,CR) [expr {$first - 1.0}] [expr {$ycr + 0.5}]
+via3 [expr {$first - 1.25}] $row(track,CR)
+reach CR [expr {$first - 1.25}]
+
+# timing resistor, equal segments in series with a dummy at each end
+set seg [expr {double($res_length) / $res_segments}]
+set x [expr {$x + 1.0}]
+set yr [expr {$row(chtop) + 1.5}]
+set ytop [expr {$yr + $seg + 3.08}]
+for {set i -1} {$i <= $res_segments} {incr i} {
+    set xr [expr {$x + ($i + 1)*$res_pitch}]
+    set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    dict set p l $seg
+    dict set p guard 0
+    box ${xr}um ${yr}um ${xr}um ${yr}um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 R[expr {$i + 1}] {*}$p  ;# W 0.35 L $seg
+    set xc [expr {$xr + 0.175}]
+    if {$i < 0 || $i == $res_segments} {
+        rect m1 [expr {$xc - 0.125}] [expr {$yr + 1.0}] [expr {$xc + 0.125}] $ytop
+        via1 $xc [expr {$yr + 1.08}]
+        stub $xc [expr {$yr + 1.08}] VSS
+    } elseif {$i == 0} {
+        via1 $xc [expr {$yr + 1.08}]
+        stub $xc [expr {$yr + 1.08}] TOP
+    } elseif {$i == $res_segments - 1} {
+        via1 $xc [expr {$yr + 1.08}]
+        stub $xc [expr {$yr + 1.08}] CR
+    }
+    if {$i >= 0 && $i < $res_segments - 1} {
+        set yj [expr {$i % 2 ? $yr + 0.6 : $ytop}]
+        rect m1 [expr {$xc - 0.125}] $yj [expr {$xc + $res_pitch + 0.125}] [expr {$yj + 0.4}]
+    }
+}
+row_end VSS $railx
+
+# COMPARATOR ROW
+load rcc_tc -force
+set x 0
+foreach inst {dff1 inv dff3 delay dff2 xor dff4} cell {rcc_dff rcc_inv rcc_dff rcc_delay rcc_dff rcc_xor2 rcc_dff} {
+    box ${x}um 0um ${x}um 0um
+    getcell $cell child 0 0
+    set tc_x($inst) $x
+    set tc_cell($inst) $cell
+    set x [expr {$x + $cellinfo($cell,width) - 0.3}]
+}
+save rcc_tc
+
+# CORE
+# Three rows: ring and level shifter inside a substrate guard ring, the comparator, the reference.
+# Nets between rows run on m3 buses in the channels and reach their cells' m3 tracks through m4 drops.
+load rcc_core -force
+set x0 4.0
+
+proc place {cell x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0
+}
+
+proc bus {y xa xb} {
+    rect m3 [expr {$xa - 0.25}] [expr {$y - 0.2}] [expr {$xb + 0.25}] [expr {$y + 0.2}]
+}
+
+proc drop {x y1 y2} {
+    rect m4 [expr {$x - 0.2}] [expr {min($y1, $y2)}] [expr {$x + 0.2}] [expr {max($y1, $y2)}]
+    via3 $x $y1
+    via3 $x $y2
+}
+
+# ring row and its guard ring
+set ring rcc_ring_shifter
+set y1 2.0
+place $ring $x0 $y1
+set w1 $cellinfo($ring,width)
+set h1 $cellinfo($ring,height)
+set ga [expr {$x0 - 1.2}]
+set gb [expr {$y1 - 1.5}]
+set gc [expr {$x0 + $w1 + 1.5}]
+set gd [expr {$y1 + $h1 + 1.5}]
+tap_strip $ga $gb $gc [expr {$gb + 0.5}]
+tap_strip $ga [expr {$gd - 0.5}] $gc $gd
+tap_strip $ga $gb [expr {$ga + 0.5}] $gd
+tap_strip [expr {$gc - 0.5}] $gb $gc $gd
+
+# channel between the ring and the comparator
+set ch1 {RING_EN FINISH_N CLK_RING VDD TC_RST_N q1 shadow_n shadow shadow_late main mismatch FINISH}
+set k 0
+foreach net $ch1 {
+    set by($net) [expr {$gd + 0.8 + 0.8*$k}]
+    incr k
+}
+set y2 [expr {$gd + 0.8*$k + 1.2}]
+place rcc_tc $x0 $y2
+set h2 $cellinfo(rcc_dff,height)
+
+# channel between the comparator and the reference
+set ch2 {PH REF reset_ref TRIM0 TRIM1 TRIM2}
+set k 0
+foreach net $ch2 {
+    set by($net) [expr {$y2 + $h2 + 0.8 + 0.8*$k}]
+    incr k
+}
+set y3 [expr {$y2 + $h2 + 0.8*$k + 1.2}]
+place rcc_ref $x0 $y3
+
+# drops: net, absolute x, row origin y, cell, track
+proc track_y {cell net} {
+    global cellinfo
+    return $cellinfo($cell,track,$net)
+}
+set drops {}
+lappend drops [list RING_EN [expr {$x0 + 3.0}] $y1 $ring RING_EN]
+lappend drops [list FINISH_N [expr {$x0 + 4.0}] $y1 $ring FINISH_N]
+lappend drops [list CLK_RING [expr {$x0 + $w1 - 1.5}] $y1 $ring CLK_RING]
+foreach {inst net pin offset} {
+    dff1 PH D 3.0  dff1 CLK_RING CLK 5.0  dff1 TC_RST_N RST_N 7.0  dff1 q1 Q 9.0
+    inv q1 A 2.5  inv PH Y 4.5
+    dff3 shadow_n D 3.0  dff3 REF CLK 5.0  dff3 TC_RST_N RST_N 7.0  dff3 shadow Q 9.0  dff3 shadow_n QN 11.0
+    delay shadow A 2.5  delay shadow_late Y 4.5
+    dff2 shadow_late D 3.0  dff2 CLK_RING CLK 5.0  dff2 TC_RST_N RST_N 7.0  dff2 main Q 9.0
+    xor main A 3.0  xor shadow B 5.0  xor mismatch Y 7.0
+    dff4 mismatch D 3.0  dff4 CLK_RING CLK 5.0  dff4 TC_RST_N RST_N 7.0  dff4 FINISH Q 9.0  dff4 FINISH_N QN 11.0
+} {
+    lappend drops [list $net [expr {$x0 + $tc_x($inst) + $offset}] $y2 $tc_cell($inst) $pin]
+}
+foreach {net pin offset} {PH PH 3.0 REF REF 4.0 reset_ref RST_N 5.0 TRIM0 TRIM0 6.0 TRIM1 TRIM1 7.0 TRIM2 TRIM2 8.0} {
+    lappend drops [list $net [expr {$x0 + $offset}] $y3 rcc_ref $pin]
+}
+foreach d $drops {
+    lassign $d net x yrow cell pin
+    drop $x $by($net) [expr {$yrow + [track_y $cell $pin]}]
+    lappend busx($net) $x
+}
+
+# the reference's reset joins the comparator's across the comparator row
+set x [expr {$x0 + 2.2}]
+drop $x $by(TC_RST_N) $by(reset_ref)
+lappend busx(TC_RST_N) $x
+lappend busx(reset_ref) $x
+
+# supplies
+set vss_x [expr {$x0 + 0.6}]
+set vdd_x [expr {$x0 + 1.4}]
+set ytop3 [expr {$y3 + $cellinfo(rcc_ref,VDD)}]
+rect m4 [expr {$vss_x - 0.2}] [expr {$y1 + 0.25}] [expr {$vss_x + 0.2}] [expr {$y3 + 0.25}]
+stack $vss_x [expr {$gd - 0.25}]
+rect m4 [expr {$vdd_x - 0.2}] $by(VDD) [expr {$vdd_x + 0.2}] $ytop3
+via3 $vdd_x $by(VDD)
+lappend busx(VDD) $vdd_x
+set lsx [expr {$x0 + $cellinfo($ring,VDD,x)}]
+drop $lsx $by(VDD) [expr {$y1 + $cellinfo($ring,VDD)}]
+lappend busx(VDD) $lsx
+
+# buses, with the core's pins at their left ends
+foreach net [concat $ch1 $ch2] {
+    set xs $busx($net)
+    if {$net in {RING_EN CLK_RING TC_RST_N FINISH TRIM0 TRIM1 TRIM2}} {
+        lappend xs 0.5
+        pin $net metal3 0.25 [expr {$by($net) - 0.2}] 1.0 [expr {$by($net) + 0.2}]
+    }
+    bus $by($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+pin VSS metal4 [expr {$vss_x - 0.2}] [expr {$y3 - 1.0}] [expr {$vss_x + 0.2}] $y3
+pin VDD metal4 [expr {$vdd_x - 0.2}] [expr {$ytop3 - 1.0}] [expr {$vdd_x + 0.2}] $ytop3
+set yv [expr {$y1 + $cellinfo($ring,VRING)}]
+pin VRING metal4 [expr {$vdd_x - 0.25}] [expr {$yv - 0.25}] [expr {$vdd_x + 0.25}] [expr {$yv + 0.35}]
+
+# CHECK AND WRITE
+select top cell
+drc check
+drc catchup
+puts "DRC count: [drc list count total]"
+puts "DRC why: [drc listall why]"
+save rcc_core
+gds write rcc_core.gds
+quit -noprompt
