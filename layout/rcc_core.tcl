@@ -325,47 +325,174 @@ pmos M3 0.42 1 middle VDD Y                     ;# W 0.42 L 1
 nmos M4 0.42 1 middle VSS Y                     ;# W 0.42 L 1
 row_end VSS
 
-# RING AND LEVEL SHIFTER
-# Stages interleave along the row (NAND3, 6, 1, 5, 2, 4, 3) so that every stage-to-stage wire spans
-# two stage pitches at most; the taps of stages 3 and 4 end next to the level shifter's input pair.
-row_begin rcc_ring_shifter 2.0 2.0 {N0 N1 N2 TAPA TAPB N5 N6 NS1 NS2 RING_EN FINISH_N OB O BUF CLK_RING} \
-    {RING_EN FINISH_N CLK_RING}
-set row(topnet) VRING
-pmos MP0A 0.42 0.15 N6 VRING N0                 ;# W 0.42 L 0.15
-pmos MP0B 0.42 0.15 RING_EN VRING N0            ;# W 0.42 L 0.15
-pmos MP0C 0.42 0.15 FINISH_N VRING N0           ;# W 0.42 L 0.15
-nmos MN0A 0.42 2 N6 NS1 N0                      ;# W 0.42 L 2
-nmos MN0B 1 0.15 RING_EN NS2 NS1                ;# W 1 L 0.15
-nmos MN0C 1 0.15 FINISH_N VSS NS2               ;# W 1 L 0.15
-foreach {stage in out} {6 N5 N6 1 N0 N1 5 TAPB N5 2 N1 N2 4 TAPA TAPB 3 N2 TAPA} {
-    pmos MP$stage 0.42 0.15 $in VRING $out      ;# W 0.42 L 0.15
-    nmos MN$stage 0.42 2 $in VSS $out           ;# W 0.42 L 2
-}
-equal_tracks {N0 N1 N2 N5 N6}
-row_split VDD
-nmos LSMN1 2 0.15 TAPA VSS OB                   ;# W 2 L 0.15, input pair
-nmos LSMN2 2 0.15 TAPB VSS O                    ;# W 2 L 0.15, input pair
-pmos LSMP1 0.42 1 O VDD OB                      ;# W 0.42 L 1
-pmos LSMP2 0.42 1 OB VDD O                      ;# W 0.42 L 1
-pmos LSMP3 0.84 0.15 O VDD BUF                  ;# W 0.84 L 0.15
-nmos LSMN3 0.42 0.15 O VSS BUF                  ;# W 0.42 L 0.15
-pmos LSMP4 2 0.15 BUF VDD CLK_RING              ;# W 2 L 0.15
-nmos LSMN4 1 0.15 BUF VSS CLK_RING              ;# W 1 L 0.15
+# LEVEL SHIFTER
+row_begin rcc_ls 2.0 2.0 {INA OB INB O BUF OUT} {INA INB OUT}
+set row(topnet) VDD
+nmos MN1 2 0.15 INA VSS OB                      ;# W 2 L 0.15, input pair
+nmos MN2 2 0.15 INB VSS O                       ;# W 2 L 0.15, input pair
+pmos MP1 0.42 1 O VDD OB                        ;# W 0.42 L 1
+pmos MP2 0.42 1 OB VDD O                        ;# W 0.42 L 1
+pmos MP3 0.84 0.15 O VDD BUF                    ;# W 0.84 L 0.15
+nmos MN3 0.42 0.15 O VSS BUF                    ;# W 0.42 L 0.15
+pmos MP4 2 0.15 BUF VDD OUT                     ;# W 2 L 0.15
+nmos MN4 1 0.15 BUF VSS OUT                     ;# W 1 L 0.15
 row_end VSS
+
+# RING
+# Each stage stands as one column, nfet under pfet on a shared gate strip (m1) and drain column (m2),
+# so that no stage node crosses a channel. Stages interleave along the row (NAND3, 6, 1, 5, 2, 4, 3):
+# every stage-to-stage track spans two stage pitches at most, the five that do not leave the ring are
+# drawn equally long, and the taps of stages 3 and 4 run on into the level shifter's input pair.
+# RING_EN and FINISH_N come down onto their gate strips, so the gap holds only the ring's own tracks,
+# ordered so that no two successive stage nodes run side by side.
+proc nfet_at {name xc by w l} {
+    set p [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p guard 0
+    dict set p botc 0
+    set bx [expr {$xc - ($l + 0.58)/2.0}]
+    box ${bx}um ${by}um ${bx}um ${by}um
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $name {*}$p
+}
+
+proc pfet_at {name xc by w l} {
+    set p [sky130::sky130_fd_pr__pfet_01v8_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p guard 0
+    dict set p topc 0
+    set bx [expr {$xc - ($l + 0.58)/2.0 - 0.18}]
+    box ${bx}um ${by}um ${bx}um ${by}um
+    magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name {*}$p
+}
+
+set ls_ina $cellinfo(rcc_ls,track,INA)
+load rcc_ring -force
+array unset ring
+foreach {net offset} {N5 -1.4 N0 -0.7 TAPA 0 N1 0.8 TAPB 1.6 N6 2.3 N2 3.0} {
+    set ring(track,$net) [expr {$ls_ina + $offset}]
+}
+set ring(pin,RING_EN) $ls_ina
+set ring(pin,FINISH_N) $ls_ina
+set nby 0.9
+set ny [expr {$nby + 0.13}]
+set pby [expr {$ring(track,N2) + 0.5}]
+set py [expr {$pby + 0.5}]
+set pw 0.42
+set rail [expr {$py + $pw + 0.5}]
+
+proc ring_via {net x} {
+    global ring
+    set y $ring(track,$net)
+    via2 $x $y
+    lappend ring(cols,$net) $x
+}
+
+# one stage column: nfet at xc, pfet on the nfet's drain side, gate via at the input track
+proc stage {name xc wn ln in out {left VSS}} {
+    global ny nby pby py pw ring
+    nfet_at MN$name $xc $nby $wn $ln
+    set xd [expr {$xc + $ln/2.0 + 0.145}]
+    set xp [expr {$xd - 0.22}]
+    pfet_at MP$name $xp $pby $pw 0.15
+    set xg [expr {$xp - 0.045}]
+    if {$ln < 0.3} { set xg $xc }
+    rect m1 [expr {$xg - 0.1}] [expr {$ny + $wn + 0.2}] [expr {$xg + 0.1}] [expr {$pby + 0.2}]
+    if {[info exists ring(track,$in)]} {
+        via1 $xg $ring(track,$in)
+        ring_via $in $xg
+    } else {
+        stack $xg $ring(pin,$in)
+    }
+
+    # sources to the rails
+    set xs [expr {$xc - $ln/2.0 - 0.145}]
+    if {$left eq "VSS"} {
+        rect m1 [expr {$xs - 0.115}] 0.25 [expr {$xs + 0.115}] [expr {$ny + 0.1}]
+    }
+    set xps [expr {$xp - 0.22}]
+    rect m1 [expr {$xps - 0.115}] [expr {$py + $pw - 0.1}] [expr {$xps + 0.115}] [expr {$py + $pw + 0.75}]
+
+    # drain column
+    if {$out ne ""} {
+        set xcol [expr {$xd + 0.12}]
+        via1 $xd [expr {$ny + $wn/2.0}]
+        via1 $xd [expr {$py + $pw/2.0}]
+        rect m2 [expr {$xcol - 0.07}] [expr {$ny + $wn/2.0}] [expr {$xcol + 0.07}] [expr {$py + $pw/2.0}]
+        ring_via $out $xcol
+    }
+    return [list $xs $xd $xp]
+}
+
+# NAND3: series nfets FINISH_N, RING_EN, N6 from VSS up to N0, parallel pfets onto N0
+lassign [stage 0C 2.8 1 0.15 FINISH_N ""] c_s c_d c_p           ;# MN0C W 1 L 0.15, MP0C W 0.42 L 0.15
+lassign [stage 0B 4.2 1 0.15 RING_EN "" NS2] b_s b_d b_p         ;# MN0B W 1 L 0.15, MP0B W 0.42 L 0.15
+lassign [stage 0A 6.6 0.42 2 N6 N0 NS1] a_s a_d a_p              ;# MN0A W 0.42 L 2, MP0A W 0.42 L 0.15
+set jy [list 0.64 0.87]
+rect m1 [expr {$c_d - 0.115}] [lindex $jy 0] [expr {$b_s + 0.115}] [lindex $jy 1]
+rect m1 [expr {$c_d - 0.115}] [lindex $jy 0] [expr {$c_d + 0.115}] [expr {$ny + 0.1}]
+rect m1 [expr {$b_s - 0.115}] [lindex $jy 0] [expr {$b_s + 0.115}] [expr {$ny + 0.1}]
+rect m1 [expr {$b_d - 0.115}] [lindex $jy 0] [expr {$a_s + 0.115}] [lindex $jy 1]
+rect m1 [expr {$b_d - 0.115}] [lindex $jy 0] [expr {$b_d + 0.115}] [expr {$ny + 0.1}]
+rect m1 [expr {$a_s - 0.115}] [lindex $jy 0] [expr {$a_s + 0.115}] [expr {$ny + 0.1}]
+set ypd [expr {$py + $pw/2.0}]
+foreach xd [list [expr {$c_p + 0.22}] [expr {$b_p + 0.22}]] { via1 $xd $ypd }
+rect m2 [expr {$c_p + 0.12}] [expr {$ypd - 0.1}] [expr {$a_d + 0.19}] [expr {$ypd + 0.1}]
+
+set x 6.6
+foreach {stage in out} {6 N5 N6 1 N0 N1 5 TAPB N5 2 N1 N2 4 TAPA TAPB 3 N2 TAPA} {
+    set x [expr {$x + 2.9}]
+    stage $stage $x 0.42 2 $in $out                 ;# MN W 0.42 L 2, MP W 0.42 L 0.15
+}
+set ring_width [expr {$x + 2.0}]
+
+# rails
+tap_rail 0.3 $ring_width 0.0 p
+stack 0.6 0.25
+rect nwell 0.3 $pby $ring_width [expr {$rail + 0.7}]
+tap_rail 0.3 $ring_width $rail n
+stack 1.4 [expr {$rail + 0.25}]
+box 0.5um 0um 0.8um 0.5um
+label VSS c metal1
+box 0.5um ${rail}um 0.8um [expr {$rail + 0.5}]um
+label VRING c metal1
+
+# tracks
+set stage_nets {N0 N1 N2 N5 N6}
+set longest 0
+foreach net $stage_nets {
+    set xs $ring(cols,$net)
+    set longest [expr {max($longest, [tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs])}]
+}
+foreach net [concat $stage_nets TAPA TAPB] {
+    set xs $ring(cols,$net)
+    set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.185}]
+    set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.185}]
+    if {$net in $stage_nets} { set xb [expr {$xa + $longest + 0.37}] }
+    if {$net in {TAPA TAPB}} { set xb $ring_width }
+    set y $ring(track,$net)
+    rect m3 $xa [expr {$y - 0.185}] $xb [expr {$y + 0.185}]
+    box ${xa}um [expr {$y - 0.185}]um ${xb}um [expr {$y + 0.185}]um
+    label $net c metal3
+    set cellinfo(rcc_ring,track,$net) $y
+}
+foreach net {RING_EN FINISH_N} {
+    set cellinfo(rcc_ring,track,$net) $ring(pin,$net)
+}
+set cellinfo(rcc_ring,width) $ring_width
+set cellinfo(rcc_ring,height) [expr {$rail + 0.7}]
+set cellinfo(rcc_ring,VRING) [expr {$rail + 0.25}]
+save rcc_ring
 
 # REFERENCE
 row_begin rcc_ref 1.0 1.0 {PH RST_N TOP CR BOT0 BOT1 BOT2 TRIM0 TRIM1 TRIM2 X Y SO expired expired_n set_stack
     clear_stack hold_stack hold_keep armed_n armed arm_keep arm_stack REF VSS} {PH RST_N REF TRIM0 TRIM1 TRIM2}
 set row(topnet) VDD
 pmos MSW 1 0.15 PH VDD TOP                      ;# W 1 L 0.15
-nmos MRST 1 0.15 PH VSS CR                      ;# W 1 L 0.15
 nmos MT0 0.42 0.15 TRIM0 VSS BOT0               ;# W 0.42 L 0.15
 nmos MT1 0.42 0.15 TRIM1 VSS BOT1               ;# W 0.42 L 0.15
 nmos MT2 0.42 0.15 TRIM2 VSS BOT2               ;# W 0.42 L 0.15
-pmos MP1 0.42 0.5 CR VDD Y                      ;# W 0.42 L 0.5
-pmos MP2 0.42 0.5 CR Y SO                       ;# W 0.42 L 0.5
-nmos MN2 0.42 0.5 CR X SO                       ;# W 0.42 L 0.5
-nmos MN1 0.42 2 CR VSS X                        ;# W 0.42 L 2
 nmos MN3 0.42 6 SO X VDD                        ;# W 0.42 L 6
 pmos MP3 0.42 1 SO Y VSS                        ;# W 0.42 L 1
 
@@ -392,6 +519,13 @@ pmos MA7 0.42 0.15 armed_n VDD armed            ;# W 0.42 L 0.15
 nmos MA8 0.42 0.15 armed_n VSS armed            ;# W 0.42 L 0.15
 pmos MO1 0.42 0.15 expired_n VDD REF            ;# W 0.42 L 0.15
 nmos MO2 0.42 0.15 expired_n VSS REF            ;# W 0.42 L 0.15
+
+# timing node devices, next to the capacitor
+pmos MP2 0.42 0.5 CR Y SO                       ;# W 0.42 L 0.5
+nmos MN2 0.42 0.5 CR X SO                       ;# W 0.42 L 0.5
+pmos MP1 0.42 0.5 CR VDD Y                      ;# W 0.42 L 0.5
+nmos MN1 0.42 2 CR VSS X                        ;# W 0.42 L 2
+nmos MRST 1 0.15 PH VSS CR                      ;# W 1 L 0.15
 set railx [expr {$row(x) + 0.5}]
 
 # timing capacitor, common centroid about its middle unit
@@ -424,6 +558,7 @@ via3 [expr {$first - 1.25}] $row(track,CR)
 reach CR [expr {$first - 1.25}]
 
 # timing resistor, equal segments in series with a dummy at each end
+# Its CR end faces the capacitor and joins the capacitor's m4 strip, so CR's m3 track stays short.
 set seg [expr {double($res_length) / $res_segments}]
 set x [expr {$x + 1.0}]
 set yr [expr {$row(chtop) + 1.5}]
@@ -441,11 +576,12 @@ for {set i -1} {$i <= $res_segments} {incr i} {
         via1 $xc [expr {$yr + 1.08}]
         stub $xc [expr {$yr + 1.08}] VSS
     } elseif {$i == 0} {
-        via1 $xc [expr {$yr + 1.08}]
-        stub $xc [expr {$yr + 1.08}] TOP
+        stack $xc [expr {$yr + 1.08}]
+        rect m4 [expr {$last + 0.5}] $ycr [expr {$xc + 0.2}] [expr {$ycr + 0.5}]
+        rect m4 [expr {$xc - 0.2}] [expr {$yr + 1.08}] [expr {$xc + 0.2}] [expr {$ycr + 0.5}]
     } elseif {$i == $res_segments - 1} {
         via1 $xc [expr {$yr + 1.08}]
-        stub $xc [expr {$yr + 1.08}] CR
+        stub $xc [expr {$yr + 1.08}] TOP
     }
     if {$i >= 0 && $i < $res_segments - 1} {
         set yj [expr {$i % 2 ? $yr + 0.6 : $ytop}]
@@ -457,7 +593,8 @@ row_end VSS $railx
 # COMPARATOR ROW
 load rcc_tc -force
 set x 0
-foreach inst {dff1 inv dff3 delay dff2 xor dff4} cell {rcc_dff rcc_inv rcc_dff rcc_delay rcc_dff rcc_xor2 rcc_dff} {
+# The three flip-flops on CLK_RING sit together at the level shifter's end of the row.
+foreach inst {dff1 inv dff2 dff4 xor delay dff3} cell {rcc_dff rcc_inv rcc_dff rcc_dff rcc_xor2 rcc_delay rcc_dff} {
     box ${x}um 0um ${x}um 0um
     getcell $cell child 0 0
     set tc_x($inst) $x
@@ -488,11 +625,17 @@ proc drop {x y1 y2} {
 }
 
 # ring row and its guard ring
-set ring rcc_ring_shifter
 set y1 2.0
-place $ring $x0 $y1
-set w1 $cellinfo($ring,width)
-set h1 $cellinfo($ring,height)
+place rcc_ring $x0 $y1
+set lsx [expr {$x0 + $cellinfo(rcc_ring,width) + 1.5}]
+place rcc_ls $lsx $y1
+foreach {net pin} {TAPA INA TAPB INB} {
+    set y [expr {$y1 + $cellinfo(rcc_ls,track,$pin)}]
+    rect m3 [expr {$x0 + $cellinfo(rcc_ring,width) - 0.5}] [expr {$y - 0.185}] [expr {$lsx + 2.2}] [expr {$y + 0.185}]
+}
+rect m1 [expr {$x0 + $cellinfo(rcc_ring,width) - 0.1}] $y1 [expr {$lsx + 0.4}] [expr {$y1 + 0.5}]
+set w1 [expr {$lsx - $x0 + $cellinfo(rcc_ls,width)}]
+set h1 [expr {max($cellinfo(rcc_ring,height), $cellinfo(rcc_ls,height))}]
 set ga [expr {$x0 - 1.2}]
 set gb [expr {$y1 - 1.5}]
 set gc [expr {$x0 + $w1 + 1.5}]
@@ -529,9 +672,9 @@ proc track_y {cell net} {
     return $cellinfo($cell,track,$net)
 }
 set drops {}
-lappend drops [list RING_EN [expr {$x0 + 3.0}] $y1 $ring RING_EN]
-lappend drops [list FINISH_N [expr {$x0 + 4.0}] $y1 $ring FINISH_N]
-lappend drops [list CLK_RING [expr {$x0 + $w1 - 1.5}] $y1 $ring CLK_RING]
+lappend drops [list RING_EN [expr {$x0 + 4.2}] $y1 rcc_ring RING_EN]
+lappend drops [list FINISH_N [expr {$x0 + 2.8}] $y1 rcc_ring FINISH_N]
+lappend drops [list CLK_RING [expr {$x0 + $w1 - 1.5}] $y1 rcc_ls OUT]
 foreach {inst net pin offset} {
     dff1 PH D 3.0  dff1 CLK_RING CLK 5.0  dff1 TC_RST_N RST_N 7.0  dff1 q1 Q 9.0
     inv q1 A 2.5  inv PH Y 4.5
@@ -567,9 +710,9 @@ stack $vss_x [expr {$gd - 0.25}]
 rect m4 [expr {$vdd_x - 0.2}] $by(VDD) [expr {$vdd_x + 0.2}] $ytop3
 via3 $vdd_x $by(VDD)
 lappend busx(VDD) $vdd_x
-set lsx [expr {$x0 + $cellinfo($ring,VDD,x)}]
-drop $lsx $by(VDD) [expr {$y1 + $cellinfo($ring,VDD)}]
-lappend busx(VDD) $lsx
+set x [expr {$lsx + $cellinfo(rcc_ls,VDD,x)}]
+drop $x $by(VDD) [expr {$y1 + $cellinfo(rcc_ls,VDD)}]
+lappend busx(VDD) $x
 
 # buses, with the core's pins at their left ends
 foreach net [concat $ch1 $ch2] {
@@ -582,7 +725,7 @@ foreach net [concat $ch1 $ch2] {
 }
 pin VSS metal4 [expr {$vss_x - 0.2}] [expr {$y3 - 1.0}] [expr {$vss_x + 0.2}] $y3
 pin VDD metal4 [expr {$vdd_x - 0.2}] [expr {$ytop3 - 1.0}] [expr {$vdd_x + 0.2}] $ytop3
-set yv [expr {$y1 + $cellinfo($ring,VRING)}]
+set yv [expr {$y1 + $cellinfo(rcc_ring,VRING)}]
 pin VRING metal4 [expr {$vdd_x - 0.25}] [expr {$yv - 0.25}] [expr {$vdd_x + 0.25}] [expr {$yv + 0.35}]
 
 # CHECK AND WRITE
