@@ -56,7 +56,6 @@ proc row_begin {name nmax pmax tracks {full {}}} {
     set row(name) $name
     set row(x) 2.4
     set row(stubs) {}
-    set row(reach) {}
     set row(full) $full
     set row(segments) {}
     set row(segstart) 0.3
@@ -211,14 +210,6 @@ proc row_end {vss {railx {}}} {
     }
 
     # tracks
-    if {[info exists row(equal)]} {
-        set longest 0
-        foreach net $row(equal) {
-            set xs $row(cols,$net)
-            set longest [expr {max($longest, [tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs] + 0.37)}]
-        }
-        foreach net $row(equal) { set row(length,$net) $longest }
-    }
     foreach net $row(full) {
         reach $net 2.0
         reach $net [expr {$railx - 0.4}]
@@ -230,9 +221,7 @@ proc row_end {vss {railx {}}} {
         if {![info exists row(cols,$net)]} { continue }
         set xa [expr {[tcl::mathfunc::min {*}$row(cols,$net)] - 0.185}]
         set xb [expr {[tcl::mathfunc::max {*}$row(cols,$net)] + 0.185}]
-        if {[info exists row(length,$net)]} { set xb [expr {$xa + $row(length,$net)}] }
         if {$xb - $xa < 0.7} { set xb [expr {$xa + 0.7}] }
-        set row(span,$net) [list $xa $xb]
         rect m3 $xa [expr {$yt - 0.185}] $xb [expr {$yt + 0.185}]
         box ${xa}um [expr {$yt - 0.185}]um ${xb}um [expr {$yt + 0.185}]um
         label $net c metal3
@@ -240,12 +229,6 @@ proc row_end {vss {railx {}}} {
     set cellinfo($name,width) $railx
     set cellinfo($name,height) [expr {$r + 0.7}]
     save $name
-}
-
-# Tracks listed here are drawn equally long, as long as the longest of them.
-proc equal_tracks {nets} {
-    global row
-    set row(equal) $nets
 }
 
 # FLIP-FLOP
@@ -282,7 +265,7 @@ pmos M23 0.42 0.15 Q VDD QN                     ;# W 0.42 L 0.15
 nmos M24 0.42 0.15 Q VSS QN                     ;# W 0.42 L 0.15
 row_end VSS
 
-# INVERTER AND XOR
+# INVERTER, XOR AND DELAY
 # Same rail heights and channel as the flip-flop, so the comparator row abuts.
 row_begin rcc_inv $tc_nmax $tc_pmax $dff_tracks {A Y}
 set row(track,A) $row(track,D)

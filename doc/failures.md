@@ -150,3 +150,35 @@ A hand run of tests/cases/ref_check.sp gave t_R = 43.2 ns at tt where the ref be
 the same netlist. signoff starts ngspice with set ngbehavior=hsa, as the kit's own start-up file does,
 and the hand run had no .spiceinit. Hand runs of the xschem netlists must use the same start-up lines
 (set ngbehavior=hsa in a .spiceinit found through SPICE_USERINIT_DIR); with them ref_check gives 39.5 ns.
+
+## Core layout
+
+These come from the Magic runs of layout/rcc_core.tcl (make layout), `signoff run signoff/core.toml`
+and `signoff sim signoff/core.toml core`.
+
+- MIM bottom plates reached by a via2 beside the unit failed capm.11 in Magic's DRC: metal3 drawn in the
+  parent cell counts as unrelated to the unit's plate, and must keep 1.34 um from the MIM. The same rule
+  failed between neighbouring units at a 4.6 um pitch. Fix: each bottom plate is reached through the
+  unit's own m4 strip and a via stack 1.6 um below the unit, and the units sit at a pitch of the unit side
+  plus 3.2 um.
+- The level shifter's 2 um pfet in a row sized for 0.84 um pfets ran its gate poly into the nwell tap
+  rail (licon.1, licon.14 and poly.5 in Magic). Fix: each row is sized from its widest pfet.
+- The guard ring's corners failed licon.7, where the tap contact met the corner with too little tap
+  around it. Fix: the tap diffusion covers the whole ring strip.
+- LVS failed with FINISH_N's gate strip on a net of its own: the ring's FINISH_N track ended short of
+  the drop that feeds it. Fix: the enable gates are now reached by drops onto their gate strips.
+- The first extracted core ran its ring at 110.8 MHz (tt, 0 C, held rail at VDD) against 239.5 MHz on
+  the schematic. Each ring node carried 7.5 to 10.3 fF of wiring against the schematic's 1.5 fF, since
+  every stage node crossed a 12 um channel shared with the level shifter's nets. Removing the ring's
+  wiring capacitors from the extracted netlist gave 251.5 MHz, so the wiring alone made the difference.
+  Fix: the ring is drawn as stage columns (nfet under pfet on one gate strip and one drain column) with
+  only its own seven tracks between the rows, ordered so that no two successive stage nodes run side by
+  side, and the level shifter is a row of its own. The ring nodes now carry 3.7 to 4.9 fF and the ring
+  runs at 148.9 MHz. Removing only the ring-to-ring or only the ring-to-supply capacitors gave 182 and
+  185 MHz, so the ring is still about 1.6 times slower drawn than on the schematic. Not fixed in the
+  layout: the ring's own sizing has to account for about 4 fF of wiring on each node.
+- The timing node CR carried 52.8 fF of wiring, most of it a track running past the whole capacitor
+  array to the resistor. Fix: the resistor's CR end faces the capacitor and joins its m4 strip, and the
+  Schmitt trigger's CR devices sit next to the capacitor, which gives 29.6 fF.
+- The core bench's first window (40 ns) held too few clk_ring rises for its measure at the extracted
+  core's speed. Fix: 150 ns, measuring six periods from the third rise.
