@@ -309,7 +309,7 @@ nmos M4 0.42 1 middle VSS Y                     ;# W 0.42 L 1
 row_end VSS
 
 # LEVEL SHIFTER
-row_begin rcc_ls 2.0 2.0 {INA OB INB O BUF OUT} {INA INB OUT}
+row_begin rcc_ls 2.0 2.0 {INB INA OB O BUF OUT} {INA INB OUT}
 set row(topnet) VDD
 nmos MN1 2 0.15 INA VSS OB                      ;# W 2 L 0.15, input pair
 nmos MN2 2 0.15 INB VSS O                       ;# W 2 L 0.15, input pair
@@ -322,12 +322,11 @@ nmos MN4 1 0.15 BUF VSS OUT                     ;# W 1 L 0.15
 row_end VSS
 
 # RING
-# Each stage stands as one column, nfet under pfet on a shared gate strip (m1) and drain column (m2),
-# so that no stage node crosses a channel. Stages interleave along the row (NAND3, 6, 1, 5, 2, 4, 3):
-# every stage-to-stage track spans two stage pitches at most, the five that do not leave the ring are
-# drawn equally long, and the taps of stages 3 and 4 run on into the level shifter's input pair.
-# RING_EN and FINISH_N come down onto their gate strips, so the gap holds only the ring's own tracks,
-# ordered so that no two successive stage nodes run side by side.
+# Each stage stands as one column, nfet under pfet on a shared gate strip (m1) and drain column (m2).
+# Stages interleave along the row (NAND3, 6, 1, 5, 2, 4, 3), so every stage-to-stage wire spans two
+# stage pitches at most and the seven fit on three tracks between the rows; the five that stay in the
+# ring are drawn equally long, and the taps of stages 3 and 4 run on into the level shifter's input
+# pair. RING_EN and FINISH_N come down onto their gate strips.
 proc nfet_at {name xc by w l} {
     set p [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults]
     dict set p w $w
@@ -350,14 +349,13 @@ proc pfet_at {name xc by w l} {
     magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name {*}$p
 }
 
-set ls_ina $cellinfo(rcc_ls,track,INA)
 load rcc_ring -force
 array unset ring
-foreach {net offset} {N5 -1.4 N0 -0.7 TAPA 0 N1 0.8 TAPB 1.6 N6 2.3 N2 3.0} {
-    set ring(track,$net) [expr {$ls_ina + $offset}]
+foreach {net y} {N0 2.4 TAPB 2.4 N6 3.2 N1 3.2 TAPA 3.2 N5 4.0 N2 4.0} {
+    set ring(track,$net) $y
 }
-set ring(pin,RING_EN) $ls_ina
-set ring(pin,FINISH_N) $ls_ina
+set ring(pin,RING_EN) 2.4
+set ring(pin,FINISH_N) 2.4
 set nby 0.9
 set ny [expr {$nby + 0.13}]
 set pby [expr {$ring(track,N2) + 0.5}]
@@ -442,6 +440,7 @@ box 0.5um ${rail}um 0.8um [expr {$rail + 0.5}]um
 label VRING c metal1
 
 # tracks
+# N6 spans one pitch and is drawn out to the left, away from its neighbours on the same track.
 set stage_nets {N0 N1 N2 N5 N6}
 set longest 0
 foreach net $stage_nets {
@@ -452,7 +451,11 @@ foreach net [concat $stage_nets TAPA TAPB] {
     set xs $ring(cols,$net)
     set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.185}]
     set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.185}]
-    if {$net in $stage_nets} { set xb [expr {$xa + $longest + 0.37}] }
+    if {$net eq "N6"} {
+        set xa [expr {$xb - $longest - 0.37}]
+    } elseif {$net in $stage_nets} {
+        set xb [expr {$xa + $longest + 0.37}]
+    }
     if {$net in {TAPA TAPB}} { set xb $ring_width }
     set y $ring(track,$net)
     rect m3 $xa [expr {$y - 0.185}] $xb [expr {$y + 0.185}]
@@ -608,17 +611,22 @@ proc drop {x y1 y2} {
 }
 
 # ring row and its guard ring
+# The ring stands higher than the level shifter so that its tap tracks meet the input pair's.
 set y1 2.0
-place rcc_ring $x0 $y1
+set yr1 [expr {$y1 + $cellinfo(rcc_ls,track,INB) - $cellinfo(rcc_ring,track,TAPB)}]
+place rcc_ring $x0 $yr1
 set lsx [expr {$x0 + $cellinfo(rcc_ring,width) + 1.5}]
 place rcc_ls $lsx $y1
 foreach {net pin} {TAPA INA TAPB INB} {
     set y [expr {$y1 + $cellinfo(rcc_ls,track,$pin)}]
     rect m3 [expr {$x0 + $cellinfo(rcc_ring,width) - 0.5}] [expr {$y - 0.185}] [expr {$lsx + 2.2}] [expr {$y + 0.185}]
 }
-rect m1 [expr {$x0 + $cellinfo(rcc_ring,width) - 0.1}] $y1 [expr {$lsx + 0.4}] [expr {$y1 + 0.5}]
+set xgap [expr {$x0 + $cellinfo(rcc_ring,width)}]
+rect m1 [expr {$xgap - 0.1}] $yr1 [expr {$xgap + 0.5}] [expr {$yr1 + 0.5}]
+rect m1 [expr {$xgap + 0.1}] $y1 [expr {$xgap + 0.5}] [expr {$yr1 + 0.5}]
+rect m1 [expr {$xgap + 0.1}] $y1 [expr {$lsx + 0.4}] [expr {$y1 + 0.5}]
 set w1 [expr {$lsx - $x0 + $cellinfo(rcc_ls,width)}]
-set h1 [expr {max($cellinfo(rcc_ring,height), $cellinfo(rcc_ls,height))}]
+set h1 [expr {max($yr1 - $y1 + $cellinfo(rcc_ring,height), $cellinfo(rcc_ls,height))}]
 set ga [expr {$x0 - 1.2}]
 set gb [expr {$y1 - 1.5}]
 set gc [expr {$x0 + $w1 + 1.5}]
@@ -655,8 +663,8 @@ proc track_y {cell net} {
     return $cellinfo($cell,track,$net)
 }
 set drops {}
-lappend drops [list RING_EN [expr {$x0 + 4.2}] $y1 rcc_ring RING_EN]
-lappend drops [list FINISH_N [expr {$x0 + 2.8}] $y1 rcc_ring FINISH_N]
+lappend drops [list RING_EN [expr {$x0 + 4.2}] $yr1 rcc_ring RING_EN]
+lappend drops [list FINISH_N [expr {$x0 + 2.8}] $yr1 rcc_ring FINISH_N]
 lappend drops [list CLK_RING [expr {$x0 + $w1 - 1.5}] $y1 rcc_ls OUT]
 foreach {inst net pin offset} {
     dff1 PH D 3.0  dff1 CLK_RING CLK 5.0  dff1 TC_RST_N RST_N 7.0  dff1 q1 Q 9.0
@@ -688,7 +696,7 @@ lappend busx(reset_ref) $x
 set vss_x [expr {$x0 + 0.6}]
 set vdd_x [expr {$x0 + 1.4}]
 set ytop3 [expr {$y3 + $cellinfo(rcc_ref,VDD)}]
-rect m4 [expr {$vss_x - 0.2}] [expr {$y1 + 0.25}] [expr {$vss_x + 0.2}] [expr {$y3 + 0.25}]
+rect m4 [expr {$vss_x - 0.2}] [expr {$yr1 + 0.25}] [expr {$vss_x + 0.2}] [expr {$y3 + 0.25}]
 stack $vss_x [expr {$gd - 0.25}]
 rect m4 [expr {$vdd_x - 0.2}] $by(VDD) [expr {$vdd_x + 0.2}] $ytop3
 via3 $vdd_x $by(VDD)
@@ -708,7 +716,7 @@ foreach net [concat $ch1 $ch2] {
 }
 pin VSS metal4 [expr {$vss_x - 0.2}] [expr {$y3 - 1.0}] [expr {$vss_x + 0.2}] $y3
 pin VDD metal4 [expr {$vdd_x - 0.2}] [expr {$ytop3 - 1.0}] [expr {$vdd_x + 0.2}] $ytop3
-set yv [expr {$y1 + $cellinfo(rcc_ring,VRING)}]
+set yv [expr {$yr1 + $cellinfo(rcc_ring,VRING)}]
 pin VRING metal4 [expr {$vdd_x - 0.25}] [expr {$yv - 0.25}] [expr {$vdd_x + 0.25}] [expr {$yv + 0.35}]
 
 # CHECK AND WRITE
