@@ -13,10 +13,8 @@ vvring vring 0 {rail > 0 ? rail : vdd}
 * CONTROLS THROUGH KIT CELLS
 ven en_src 0 pwl(0 0 2n 0 2.1n {vdd})
 xen en_src 0 0 vdd vdd ring_en sky130_fd_sc_hd__buf_2
-vrst rst_src 0 0
-xrst rst_src 0 0 vdd vdd tc_rst_n sky130_fd_sc_hd__buf_2
-vtrim trim_src 0 0
-xtrim trim_src 0 0 vdd vdd trim_n sky130_fd_sc_hd__inv_2
+xrst 0 0 0 vdd vdd tc_rst_n sky130_fd_sc_hd__buf_2
+xtrim 0 0 0 vdd vdd trim_n sky130_fd_sc_hd__inv_2
 
 * DEVICE
 * Comparator held in reset, so PH stays high and the reference idles as in the ring's own stop state.
@@ -30,24 +28,54 @@ xqinv q 0 0 vdd vdd q_n sky130_fd_sc_hd__inv_1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk_ring) v(vring)
+save v(clk_ring) v(vring) v(vdd) i(vvring) i(vvdd)
 
 * RAIL AT VDD
-tran 20p 200n
+* 10 ps is under 1/250 of the shortest period (2.7 ns at ff, 1.98 V, 0 C).
+tran 10p 60n 0 10p
 wrdata ring_0 v(clk_ring) v(vring)
+let high = v(clk_ring) gt v(vdd)[0]/2
+let samples = length(high)
+let rises = mean(pos(high[1,samples-1] - high[0,samples-2])) * (samples - 1)
+let estimate = 58n / rises
+set previous = $&estimate
 
 * HELD-RAIL SWEEP
-* Each window holds several periods at ss, 0 C: the period grows about tenfold a quarter volt near the bottom.
+* Each rail's window and maximum step come from the period just measured one rail higher, which is
+* shorter than any period at this rail: the step is 1/100 of it, and the window is seven of those
+* periods times the steepest growth seen over the crossings (ss or fs at 0 C). At 1.0 V, where the
+* VDD energy is taken, the step is also held to 20 ps for the level shifter's and CLK_RING's edges.
+* Vectors do not outlive a tran, so the estimates are carried in variables.
 foreach v 1.6 1.4 1.2 1.0 0.9 0.8 0.7 0.6 0.5
+  if $v > 0.95
+    let growth = 2
+  else
+    if $v > 0.75
+      let growth = 3
+    else
+      let growth = 6
+    end
+  end
+  let window = 2.1n + 7 * growth * $previous
+  let step = $previous / 100
+  if $v = 1.0
+    let step = min(step, 20p)
+  end
+  set window = $&window
+  set step = $&step
   alterparam rail = $v
   reset
-  let st = 400e-9*exp(9.2*(1-$v))
-  if st < 150e-9
-    let st = 150e-9
+  tran $step $window 0 $step
+  wrdata ring_$v v(clk_ring) v(vring) i(vvring) i(vvdd)
+  let high = v(clk_ring) gt v(vdd)[0]/2
+  let samples = length(high)
+  let rises = mean(pos(high[1,samples-1] - high[0,samples-2])) * (samples - 1)
+  if rises < 3
+    echo "* CLK_RING stopped at a held rail of $v V; lower rails not run"
+    break
   end
-  let ts = st/4000
-  tran $&ts $&st
-  wrdata ring_$v v(clk_ring) v(vring)
+  let estimate = ($window - 2.1n) / rises
+  set previous = $&estimate
 end
 rusage everything
 .endc

@@ -13,46 +13,109 @@ from rawcapcount.measure import MeasureError
 # As the ring deck spells them in its file names
 RAILS = ("1.6", "1.4", "1.2", "1.0", "0.9", "0.8", "0.7", "0.6", "0.5")
 
+# The VDD energy a ring cycle is printed at this held rail only
+ENERGY_RAIL = "1.0"
+
 
 def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def rail_label(rail):
+    return f"{float(rail):.2f}".replace(".", "p")
+
+
 # RING
+
+def clock_rises(waves, vdd):
+    time, clock = measure.column(waves, "time"), measure.column(waves, "v(clk_ring)")
+    return measure.crossings(time, clock, vdd / 2, "rise", hysteresis=0.2 * vdd)
+
+
+def full_swing(waves, vdd, rises):
+    """CLK_RING reaches both rails (within 10% of VDD) from its second rise on."""
+    time, clock = measure.column(waves, "time"), measure.column(waves, "v(clk_ring)")
+    low, high = measure.swing(clock, int(np.searchsorted(time, rises[1])))
+    return low < 0.1 * vdd and high > 0.9 * vdd
+
 
 def ring_at_vdd(waves, vdd):
     """(fmax_mhz, started) of the run with the rail at VDD."""
-    time, clock = measure.column(waves, "time"), measure.column(waves, "v(clk_ring)")
-    rises = measure.crossings(time, clock, vdd / 2, "rise", hysteresis=0.2 * vdd)
+    rises = clock_rises(waves, vdd)
     if len(rises) < 5:
         return math.nan, 0
-    low, high = measure.swing(clock, int(np.searchsorted(time, rises[1])))
-    started = int(low < 0.1 * vdd and high > 0.9 * vdd)
-    return measure.fastest_frequency(rises, skip=2) / 1e6, started
+    return measure.fastest_frequency(rises, skip=2) / 1e6, int(full_swing(waves, vdd, rises))
 
 
 def held_rail_period(waves, vdd):
     """Mean period at a held rail, skipping the first two rises; nan where fewer than four rises came."""
-    time, clock = measure.column(waves, "time"), measure.column(waves, "v(clk_ring)")
-    rises = measure.crossings(time, clock, vdd / 2, "rise", hysteresis=0.2 * vdd)
+    rises = clock_rises(waves, vdd)
     if len(rises) < 4:
         return math.nan
     return measure.mean_period(rises, skip=2)
+
+
+def charge_per_cycle(time, current, rises, skip=2):
+    """Charge that a current carries in one period, averaged over the whole periods after skip rises."""
+    rises = np.asarray(rises, float)[skip:]
+    if rises.size < 2:
+        raise MeasureError(f"{rises.size} rises after skipping {skip}: a whole period needs two")
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if not time[0] <= rises[0] < rises[-1] <= time[-1]:
+        raise MeasureError("the periods lie outside the waveform")
+    inside = (time > rises[0]) & (time < rises[-1])
+    edges = np.concatenate(([rises[0]], time[inside], [rises[-1]]))
+    samples = np.interp(edges, time, current)
+    return float(np.sum(np.diff(edges) * (samples[1:] + samples[:-1]) / 2) / (rises.size - 1))
+
+
+def ring_rail(waves, vdd, rail):
+    """Period, C_p and full swing at one held rail; None where CLK_RING gave fewer than four rises."""
+    rises = clock_rises(waves, vdd)
+    if len(rises) < 4:
+        return None
+    time = measure.column(waves, "time")
+    # The source delivers the ring's charge as a negative branch current.
+    charge = -charge_per_cycle(time, measure.column(waves, "i(vvring)"), rises)
+    return {"period": measure.mean_period(rises, skip=2), "cp": charge / rail, "full": full_swing(waves, vdd, rises)}
+
+
+def vdd_energy(waves, vdd):
+    """VDD energy a ring period: level shifter, CLK_RING and its load, comparator in reset, reference idle."""
+    time, rises = measure.column(waves, "time"), clock_rises(waves, vdd)
+    return -charge_per_cycle(time, measure.column(waves, "i(vvdd)"), rises) * vdd
 
 
 def ring(folder, vdd):
     fmax, started = ring_at_vdd(measure.read_wrdata(folder / "ring_0"), vdd)
     show("fmax_mhz", fmax)
     show("started", started)
+    lowest = math.nan
     for rail in RAILS:
         if float(rail) > vdd:
             continue
-        period = held_rail_period(measure.read_wrdata(folder / f"ring_{rail}"), vdd)
-        label = f"{float(rail):.2f}".replace(".", "p")
-        if math.isnan(period):
+        path = folder / f"ring_{rail}"
+        if not path.is_file():
+            print(f"* no run at a held rail of {rail} V: the ring stopped one rail higher")
+            continue
+        waves = measure.read_wrdata(path)
+        result = ring_rail(waves, vdd, float(rail))
+        label = rail_label(rail)
+        if result is None:
             print(f"* no clk_ring period at a held rail of {rail} V: fewer than four rises in the window")
+            continue
+        show(f"period_ns_{label}", result["period"] * 1e9)
+        show(f"cp_ff_{label}", result["cp"] * 1e15)
+        if result["full"]:
+            lowest = float(rail)
         else:
-            show(f"period_ns_{label}", period * 1e9)
+            print(f"* clk_ring does not swing to both rails at a held rail of {rail} V")
+        if rail == ENERGY_RAIL:
+            show(f"vdd_fj_{label}", vdd_energy(waves, vdd) * 1e15)
+    if math.isnan(lowest):
+        print("* clk_ring swings fully at no held rail")
+    else:
+        show("lowest_rail_v", lowest)
 
 
 # CONVERT

@@ -9,7 +9,8 @@ C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=INA}
 C {ipin.sym} -400 -310 0 0 {name=p4 lab=INB}
 C {opin.sym} -400 -280 0 0 {name=p5 lab=OUT}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MN1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {DCVS with weak cross-coupled pfets. Each node is raised by a mirror of a reference nfet on the input that should raise it, so the low-swing inputs never have to overpower a strong pull-up. The reference is cut once the opposite node has fallen, so no current flows between edges.} -400 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MN1 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -17,7 +18,8 @@ C {lab_pin.sym} 20 70 0 0 {name=l1 sig_type=std_logic lab=OB}
 C {lab_pin.sym} 20 130 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 100 0 0 {name=l3 sig_type=std_logic lab=INA}
 C {lab_pin.sym} 20 100 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MN2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {W=0.64 L=0.15 lvt: 3:2 over the mirror that MN2 holds back while the taps overlap} 40 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MN2 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -25,8 +27,7 @@ C {lab_pin.sym} 320 70 0 0 {name=l5 sig_type=std_logic lab=O}
 C {lab_pin.sym} 320 130 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 100 0 0 {name=l7 sig_type=std_logic lab=INB}
 C {lab_pin.sym} 320 100 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {W=2 L=0.15 lvt: must win over the pull-ups with the ring taps at 0.6 V (fast_high_rc stop less 100 mV)} 40 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MP1 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MP1 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -34,7 +35,8 @@ C {lab_pin.sym} 20 -180 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -120 0 0 {name=l10 sig_type=std_logic lab=OB}
 C {lab_pin.sym} -20 -150 0 0 {name=l11 sig_type=std_logic lab=O}
 C {lab_pin.sym} 20 -150 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=MP2 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {W=0.42 L=0.5: keepers only, the mirrors do the rise} 40 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=MP2 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -42,48 +44,172 @@ C {lab_pin.sym} 320 -180 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 -120 0 0 {name=l14 sig_type=std_logic lab=O}
 C {lab_pin.sym} 280 -150 0 0 {name=l15 sig_type=std_logic lab=OB}
 C {lab_pin.sym} 320 -150 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {W=0.42 L=1: weak cross-coupled pair, so the low-swing inputs flip it} 40 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=MP3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=MD1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -180 0 0 {name=l17 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 -120 0 0 {name=l18 sig_type=std_logic lab=BUF}
-C {lab_pin.sym} 580 -150 0 0 {name=l19 sig_type=std_logic lab=O}
+C {lab_pin.sym} 620 -120 0 0 {name=l18 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 580 -150 0 0 {name=l19 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 620 -150 0 0 {name=l20 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MN3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {1:1 mirror, minimum size keeps G1 and G2 light at nA currents} 640 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -150 0 0 {name=MH1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 70 0 0 {name=l21 sig_type=std_logic lab=BUF}
-C {lab_pin.sym} 620 130 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 580 100 0 0 {name=l23 sig_type=std_logic lab=O}
-C {lab_pin.sym} 620 100 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {small first buffer keeps the latch node light} 640 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -150 0 0 {name=MP4 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 820 -180 0 0 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 -120 0 0 {name=l22 sig_type=std_logic lab=OB}
+C {lab_pin.sym} 780 -150 0 0 {name=l23 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 820 -150 0 0 {name=l24 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -150 0 0 {name=MD2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 -180 0 0 {name=l25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920 -120 0 0 {name=l26 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 880 -150 0 0 {name=l27 sig_type=std_logic lab=BUF}
-C {lab_pin.sym} 920 -150 0 0 {name=l28 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=MN4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 1020 -180 0 0 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 -120 0 0 {name=l26 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 980 -150 0 0 {name=l27 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 1020 -150 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -150 0 0 {name=MH2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 70 0 0 {name=l29 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 920 130 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 880 100 0 0 {name=l31 sig_type=std_logic lab=BUF}
-C {lab_pin.sym} 920 100 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {drives CLK_RING: comparator clocks, counter clock and about 25 fF of wire} 940 -220 0 0 0.2 0.2 {}
-C {capa.sym} 150 300 0 0 {name=CW1 m=1 value=1f}
-C {lab_pin.sym} 150 270 0 0 {name=l33 sig_type=std_logic lab=O}
-C {lab_pin.sym} 150 330 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {capa.sym} 250 300 0 0 {name=CW2 m=1 value=1f}
-C {lab_pin.sym} 250 270 0 0 {name=l35 sig_type=std_logic lab=OB}
-C {lab_pin.sym} 250 330 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {capa.sym} 750 300 0 0 {name=CW3 m=1 value=1f}
-C {lab_pin.sym} 750 270 0 0 {name=l37 sig_type=std_logic lab=BUF}
-C {lab_pin.sym} 750 330 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {CW1 to CW3: estimated wire load} 150 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -180 0 0 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 -120 0 0 {name=l30 sig_type=std_logic lab=O}
+C {lab_pin.sym} 1180 -150 0 0 {name=l31 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 1220 -150 0 0 {name=l32 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MC1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 70 0 0 {name=l33 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 620 130 0 0 {name=l34 sig_type=std_logic lab=RA}
+C {lab_pin.sym} 580 100 0 0 {name=l35 sig_type=std_logic lab=O}
+C {lab_pin.sym} 620 100 0 0 {name=l36 sig_type=std_logic lab=VSS}
+T {cut: MC1 opens once O is low, MC2 once OB is low} 640 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 100 0 0 {name=MC2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 70 0 0 {name=l37 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 1020 130 0 0 {name=l38 sig_type=std_logic lab=RB}
+C {lab_pin.sym} 980 100 0 0 {name=l39 sig_type=std_logic lab=OB}
+C {lab_pin.sym} 1020 100 0 0 {name=l40 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 250 0 0 {name=MRA L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 220 0 0 {name=l41 sig_type=std_logic lab=RA}
+C {lab_pin.sym} 620 280 0 0 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 250 0 0 {name=l43 sig_type=std_logic lab=INB}
+C {lab_pin.sym} 620 250 0 0 {name=l44 sig_type=std_logic lab=VSS}
+T {W=0.42 L=0.15 lvt: same device as the inputs, so the 2:3 ratio to MN holds at every rail and skew} 640 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 250 0 0 {name=MRB L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 220 0 0 {name=l45 sig_type=std_logic lab=RB}
+C {lab_pin.sym} 1020 280 0 0 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 250 0 0 {name=l47 sig_type=std_logic lab=INA}
+C {lab_pin.sym} 1020 250 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {NAND latch set by the fast falling edges only, so the slow mirrored rises cause no crowbar downstream} 1400 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -150 0 0 {name=MLP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 -180 0 0 {name=l49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 -120 0 0 {name=l50 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1380 -150 0 0 {name=l51 sig_type=std_logic lab=OB}
+C {lab_pin.sym} 1420 -150 0 0 {name=l52 sig_type=std_logic lab=VDD}
+T {W=0.42: minimum} 1440 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -150 0 0 {name=MLP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 -180 0 0 {name=l53 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 -120 0 0 {name=l54 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1580 -150 0 0 {name=l55 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1620 -150 0 0 {name=l56 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 100 0 0 {name=MLN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 70 0 0 {name=l57 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1420 130 0 0 {name=l58 sig_type=std_logic lab=SQ}
+C {lab_pin.sym} 1380 100 0 0 {name=l59 sig_type=std_logic lab=OB}
+C {lab_pin.sym} 1420 100 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 250 0 0 {name=MLN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 220 0 0 {name=l61 sig_type=std_logic lab=SQ}
+C {lab_pin.sym} 1420 280 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 250 0 0 {name=l63 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1420 250 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -150 0 0 {name=MLP3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 -180 0 0 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 -120 0 0 {name=l66 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1780 -150 0 0 {name=l67 sig_type=std_logic lab=O}
+C {lab_pin.sym} 1820 -150 0 0 {name=l68 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -150 0 0 {name=MLP4 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2020 -180 0 0 {name=l69 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 -120 0 0 {name=l70 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1980 -150 0 0 {name=l71 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2020 -150 0 0 {name=l72 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 100 0 0 {name=MLN3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 70 0 0 {name=l73 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1820 130 0 0 {name=l74 sig_type=std_logic lab=SQB}
+C {lab_pin.sym} 1780 100 0 0 {name=l75 sig_type=std_logic lab=O}
+C {lab_pin.sym} 1820 100 0 0 {name=l76 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 250 0 0 {name=MLN4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 220 0 0 {name=l77 sig_type=std_logic lab=SQB}
+C {lab_pin.sym} 1820 280 0 0 {name=l78 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 250 0 0 {name=l79 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1820 250 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -150 0 0 {name=MP4 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2220 -180 0 0 {name=l81 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 -120 0 0 {name=l82 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2180 -150 0 0 {name=l83 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 2220 -150 0 0 {name=l84 sig_type=std_logic lab=VDD}
+T {drives CLK_RING: comparator clocks, counter clock and about 25 fF of wire} 2240 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 100 0 0 {name=MN4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2220 70 0 0 {name=l85 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2220 130 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 100 0 0 {name=l87 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 2220 100 0 0 {name=l88 sig_type=std_logic lab=VSS}
+C {capa.sym} 150 400 0 0 {name=CW1 m=1 value=1f}
+C {lab_pin.sym} 150 370 0 0 {name=l89 sig_type=std_logic lab=O}
+C {lab_pin.sym} 150 430 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {capa.sym} 250 400 0 0 {name=CW2 m=1 value=1f}
+C {lab_pin.sym} 250 370 0 0 {name=l91 sig_type=std_logic lab=OB}
+C {lab_pin.sym} 250 430 0 0 {name=l92 sig_type=std_logic lab=VSS}
+C {capa.sym} 1500 400 0 0 {name=CW3 m=1 value=1f}
+C {lab_pin.sym} 1500 370 0 0 {name=l93 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1500 430 0 0 {name=l94 sig_type=std_logic lab=VSS}
+C {capa.sym} 1600 400 0 0 {name=CW4 m=1 value=0.5f}
+C {lab_pin.sym} 1600 370 0 0 {name=l95 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1600 430 0 0 {name=l96 sig_type=std_logic lab=VSS}
+C {capa.sym} 700 400 0 0 {name=CW5 m=1 value=0.5f}
+C {lab_pin.sym} 700 370 0 0 {name=l97 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 700 430 0 0 {name=l98 sig_type=std_logic lab=VSS}
+C {capa.sym} 1100 400 0 0 {name=CW6 m=1 value=0.5f}
+C {lab_pin.sym} 1100 370 0 0 {name=l99 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 1100 430 0 0 {name=l100 sig_type=std_logic lab=VSS}
+T {CW1 to CW6: estimated wire load} 150 460 0 0 0.2 0.2 {}

@@ -66,3 +66,45 @@ expiry that ends the run. That period is only just shorter than t_R, so the Schm
 fall and the NOR with ph pulls ref back low as ph rises. The shadow flip-flop did not toggle on it in any
 run so far, but a runt on a clock is the metastable case that the comparator must settle within one ring
 period. It is open: the logic bench and a sweep of the expiry against the ring edge must show it.
+
+## A ratioed DCVS cannot toggle at a 0.5 V rail
+
+The first cut's level shifter stopped below 0.71 V of VRING at fs, 0 C, 1.62 V. DC runs of single devices
+(hand runs, `.lib` sky130.lib.spice, num_threads=1) show why re-ratioing cannot reach 0.5 V: at fs, 0 C an
+nfet_01v8_lvt of W=1 L=0.15 with 0.5 V on its gate carries 18 nA, while a pfet_01v8 of W=0.42 L=16 with its
+gate at 0 V carries 1.1 uA at 1.98 V. An input that wins would need W above 60 um, and a pull-up weak enough
+to lose would take about 30 ns to raise the latch node, against a 2.7 ns period at ff, 1.98 V. No sizing
+serves both the 0.5 V rail and 370 MHz.
+
+Fix: the DCVS keeps its lvt inputs and cross-coupled pfets, but each node is raised by a 1:1 pfet mirror of a
+reference nfet on the input that should raise it, and that reference is cut once the opposite node has
+fallen. The inputs then only fight weak keepers that the other side is already releasing. A NAND latch, set
+by the fast falling edges, drives the output stage so that the slow mirrored rises cause no crowbar.
+
+## Slow mirrored rises and a timed completion pulse
+
+Two intermediate level shifters failed in hand runs before the one above. With the mirror cut as soon as
+the node crossed the buffer threshold, the node stayed near 0.9 V at a 0.6 V rail (tt), and the buffer
+drew about 10 uA between edges (3.6 pJ a cycle). A short pull-up pulse after the crossing was meant to
+finish the rise, but at 0.6 V the run's 10 ns maximum step skipped it entirely. Letting the cross-coupled
+keepers finish the rise, and cutting the reference only after the opposite node has fallen, removed both.
+
+## Coarse steps make false clock edges at low rails
+
+A hand run of the new level shifter at fs, 0 C, 1.98 V and a 0.6 V rail with a 10 ns maximum step (1/25 of
+the 246 ns period) gave two clk_ring periods of 14.5 and 17 ns among periods of 240 to 265 ns. At 1 ns the
+same run gave 65 periods of 245 to 247 ns and no short one. The ring bench now takes its maximum step at
+each rail as 1/60 of the period measured one rail higher, which is under 1/150 of the period at that rail.
+
+## C_p over 50 fF at 70 C
+
+With the switching nfets at L = 1.1 um the ring bench gave cp_ff_1p00 = 50.9 fF at tt, 70 C (48.8 fF at
+0 C). L = 1 um with the series device at 2.6 um, and level shifter inputs of W = 0.64, brought it to 47.8 fF
+(tt, 70 C) and 49.3 fF (ff, 1.98 V, 70 C, hand run) at 365 MHz.
+
+## Time step too small in a held-rail run
+
+The ring bench at fs, 1.62 V, 70 C (crossing run, schematic) stopped at the 1.0 V rail with "Timestep too
+small" at 123 ns, reported at the branch of the 0 V source that held the trim inverter's input, and the
+run was void. Tying that input and the reset buffer's input straight to ground, with no source between,
+let the same corner run through (`signoff sim` of the crossing configuration, both temperatures).
