@@ -10,7 +10,7 @@ C {ipin.sym} -400 -340 0 0 {name=p3 lab=INA}
 C {ipin.sym} -400 -310 0 0 {name=p4 lab=INB}
 C {opin.sym} -400 -280 0 0 {name=p5 lab=OUT}
 T {DCVS with weak cross-coupled pfets. Each node is raised by a mirror of a reference nfet on the input that should raise it, so the low-swing inputs never have to overpower a strong pull-up. The reference is cut once the opposite node has fallen, so no current flows between edges.} -400 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MN1 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MN1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -18,8 +18,8 @@ C {lab_pin.sym} 20 70 0 0 {name=l1 sig_type=std_logic lab=OB}
 C {lab_pin.sym} 20 130 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 100 0 0 {name=l3 sig_type=std_logic lab=INA}
 C {lab_pin.sym} 20 100 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {W=0.64 L=0.15 lvt: 3:2 over the mirror that MN2 holds back while the taps overlap} 40 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MN2 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {W=0.84 L=0.15 lvt: 3:2 over the mirror that MN2 holds back; at W=0.64 the shifter stopped below 0.7 V at fs, 0 C} 40 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MN2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 1020 70 0 0 {name=l37 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 1020 130 0 0 {name=l38 sig_type=std_logic lab=RB}
 C {lab_pin.sym} 980 100 0 0 {name=l39 sig_type=std_logic lab=OB}
 C {lab_pin.sym} 1020 100 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 250 0 0 {name=MRA L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 250 0 0 {name=MRA L=0.15 W=0.56 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -102,8 +102,8 @@ C {lab_pin.sym} 620 220 0 0 {name=l41 sig_type=std_logic lab=RA}
 C {lab_pin.sym} 620 280 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 250 0 0 {name=l43 sig_type=std_logic lab=INB}
 C {lab_pin.sym} 620 250 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {W=0.42 L=0.15 lvt: same device as the inputs, so the 2:3 ratio to MN holds at every rail and skew} 640 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 250 0 0 {name=MRB L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {W=0.56 L=0.15 lvt: same device as the inputs, so the 2:3 ratio to MN holds at every rail and skew} 640 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 250 0 0 {name=MRB L=0.15 W=0.56 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

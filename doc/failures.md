@@ -192,3 +192,14 @@ The ring bench at fs, 1.62 V, 70 C (crossing run, schematic) stopped at the 1.0 
 small" at 123 ns, reported at the branch of the 0 V source that held the trim inverter's input, and the
 run was void. Tying that input and the reset buffer's input straight to ground, with no source between,
 let the same corner run through (`signoff sim` of the crossing configuration, both temperatures).
+
+## Level shifter at fs, 0 C with W = 0.64 inputs
+
+The mirror-assisted shifter with W = 0.64 inputs and W = 0.42 references toggled CLK_RING down to 0.5 V
+in 13 of the 16 crossing runs of the ring bench, but only to 0.7 V at fs, 0 C, 1.62 V and to 0.6 V at
+fs, 0 C, 1.98 V (schematic, signoff sim of the ring bench on build/crossings/crossings.toml). At fs with
+high R and C the stop voltage is near 0.77 V, so the 100 mV margin was missed.
+
+Fix: inputs W = 0.84 and references W = 0.56, the same 3:2 ratio. The ring bench then toggled at 0.5 V at
+fs, 0 C at both supplies, at sf, 0 C and at ff, 70 C (schematic, the same configuration). C_p(1 V) rose to
+50.4 fF at ff, 1.98 V, 70 C, 0.4 fF over the 50 fF budget, and stays 45 to 49 fF at the other corners.
