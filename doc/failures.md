@@ -61,12 +61,14 @@ a ring cycle in contention beyond its load. Both are the next places to cut.
 
 ## Runt on ref near the expiry
 
-In the typical conversion (convert, tt) ref shows a runt of about 0.9 V one ph-low period before the
-expiry that ends the run. That period is only just shorter than t_R, so the Schmitt output starts to
-fall and the NOR with ph pulls ref back low as ph rises. The shadow flip-flop did not toggle on it in any
-run so far, but a runt on a clock is the metastable case that the comparator must settle within one ring
-period. It is open: the logic bench and a sweep of the expiry against the ring edge must show it.
+In the first cut's typical conversion (convert, tt) ref showed a runt of about 0.9 V one ph-low period
+before the expiry that ended the run, because ref was NOR(SO, ph) and ph rose while the Schmitt output
+was still switching. Runts of 1.39 V and 1.06 V clocked the shadow flip-flop in other conversions (design
+review D3).
 
+Fix: ref is a latch set by the Schmitt output and cleared only in the next window, so ph can no longer cut
+it (see "Reference latch clear and the lost expiry" below). The expiry bench now shows every ref and
+shadow pulse at full swing.
 ## Logic energy after the clk-domain rework
 
 The clk domain was reworked so that nothing in it follows the ring. The state clock runs only on the
