@@ -309,24 +309,40 @@ nmos M4 0.42 1 middle VSS Y                     ;# W 0.42 L 1
 row_end VSS
 
 # LEVEL SHIFTER
-row_begin rcc_ls 2.0 2.0 {INB INA OB O BUF OUT} {INA INB OUT}
+# The input pair stands first, next to the ring's taps.
+row_begin rcc_ls 0.84 2.0 {INB INA OB O G1 G2 RA RB Q QB SQ SQB OUT} {INA INB OUT}
 set row(topnet) VDD
-nmos MN1 2 0.15 INA VSS OB                      ;# W 2 L 0.15, input pair
-nmos MN2 2 0.15 INB VSS O                       ;# W 2 L 0.15, input pair
-pmos MP1 0.42 1 O VDD OB                        ;# W 0.42 L 1
-pmos MP2 0.42 1 OB VDD O                        ;# W 0.42 L 1
-pmos MP3 0.84 0.15 O VDD BUF                    ;# W 0.84 L 0.15
-nmos MN3 0.42 0.15 O VSS BUF                    ;# W 0.42 L 0.15
-pmos MP4 2 0.15 BUF VDD OUT                     ;# W 2 L 0.15
-nmos MN4 1 0.15 BUF VSS OUT                     ;# W 1 L 0.15
+nmos MN1 0.84 0.15 INA VSS OB                   ;# W 0.84 L 0.15, input pair
+nmos MN2 0.84 0.15 INB VSS O                    ;# W 0.84 L 0.15, input pair
+nmos MRB 0.56 0.15 INA VSS RB                   ;# W 0.56 L 0.15
+nmos MRA 0.56 0.15 INB VSS RA                   ;# W 0.56 L 0.15
+nmos MC1 0.42 0.15 O RA G1                      ;# W 0.42 L 0.15
+nmos MC2 0.42 0.15 OB RB G2                     ;# W 0.42 L 0.15
+pmos MD1 0.42 0.15 G1 VDD G1                    ;# W 0.42 L 0.15
+pmos MH1 0.42 0.15 G1 VDD OB                    ;# W 0.42 L 0.15
+pmos MD2 0.42 0.15 G2 VDD G2                    ;# W 0.42 L 0.15
+pmos MH2 0.42 0.15 G2 VDD O                     ;# W 0.42 L 0.15
+pmos MP1 0.42 0.5 O VDD OB                      ;# W 0.42 L 0.5
+pmos MP2 0.42 0.5 OB VDD O                      ;# W 0.42 L 0.5
+pmos MLP1 0.42 0.15 OB VDD Q                    ;# W 0.42 L 0.15
+pmos MLP2 0.42 0.15 QB VDD Q                    ;# W 0.42 L 0.15
+nmos MLN1 0.42 0.15 OB SQ Q                     ;# W 0.42 L 0.15
+nmos MLN2 0.42 0.15 QB VSS SQ                   ;# W 0.42 L 0.15
+pmos MLP3 0.42 0.15 O VDD QB                    ;# W 0.42 L 0.15
+pmos MLP4 0.42 0.15 Q VDD QB                    ;# W 0.42 L 0.15
+nmos MLN3 0.42 0.15 O SQB QB                    ;# W 0.42 L 0.15
+nmos MLN4 0.42 0.15 Q VSS SQB                   ;# W 0.42 L 0.15
+pmos MP4 2 0.15 QB VDD OUT                      ;# W 2 L 0.15
+nmos MN4 1 0.15 QB VSS OUT                      ;# W 1 L 0.15
 row_end VSS
 
 # RING
-# Each stage stands as one column, nfet under pfet on a shared gate strip (m1) and drain column (m2).
+# Each stage stands as one column: the series nfet (gate on VRING) at the bottom, the switching nfet
+# over it, and the pfet above the track gap on a shared gate strip (m1) and drain column (m2).
 # Stages interleave along the row (NAND3, 6, 1, 5, 2, 4, 3), so every stage-to-stage wire spans two
-# stage pitches at most and the seven fit on three tracks between the rows; the five that stay in the
-# ring are drawn equally long, and the taps of stages 3 and 4 run on into the level shifter's input
-# pair. RING_EN and FINISH_N come down onto their gate strips.
+# stage pitches at most and the seven fit on three tracks; the five that stay in the ring are drawn
+# equally long, and the taps of stages 3 and 4 run on into the level shifter's input pair. RING_EN
+# and FINISH_N come down onto their gate strips. The series gates share one m1 line at their pads.
 proc nfet_at {name xc by w l} {
     set p [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults]
     dict set p w $w
@@ -351,17 +367,19 @@ proc pfet_at {name xc by w l} {
 
 load rcc_ring -force
 array unset ring
-foreach {net y} {N0 2.4 TAPB 2.4 N6 3.2 N1 3.2 TAPA 3.2 N5 4.0 N2 4.0} {
+foreach {net y} {N0 3.6 TAPB 3.6 N6 4.4 N1 4.4 TAPA 4.4 N5 5.2 N2 5.2} {
     set ring(track,$net) $y
 }
-set ring(pin,RING_EN) 2.4
-set ring(pin,FINISH_N) 2.4
+set ring(pin,RING_EN) 3.6
+set ring(pin,FINISH_N) 3.6
 set nby 0.9
 set ny [expr {$nby + 0.13}]
+set sby 2.2
+set sy [expr {$sby + 0.13}]
+set bias [list 1.61 1.84]
 set pby [expr {$ring(track,N2) + 0.5}]
 set py [expr {$pby + 0.5}]
-set pw 0.42
-set rail [expr {$py + $pw + 0.5}]
+set rail [expr {$py + 0.84 + 0.5}]
 
 proc ring_via {net x} {
     global ring
@@ -370,46 +388,74 @@ proc ring_via {net x} {
     lappend ring(cols,$net) $x
 }
 
-# one stage column: nfet at xc, pfet on the nfet's drain side, gate via at the input track
-proc stage {name xc wn ln in out {left VSS}} {
-    global ny nby pby py pw ring
-    nfet_at MN$name $xc $nby $wn $ln
-    set xd [expr {$xc + $ln/2.0 + 0.145}]
-    set xp [expr {$xd - 0.22}]
-    pfet_at MP$name $xp $pby $pw 0.15
-    set xg [expr {$xp - 0.045}]
-    if {$ln < 0.3} { set xg $xc }
-    rect m1 [expr {$xg - 0.1}] [expr {$ny + $wn + 0.2}] [expr {$xg + 0.1}] [expr {$pby + 0.2}]
-    if {[info exists ring(track,$in)]} {
-        via1 $xg $ring(track,$in)
-        ring_via $in $xg
+proc gate_via {net xg} {
+    global ring
+    if {[info exists ring(track,$net)]} {
+        via1 $xg $ring(track,$net)
+        ring_via $net $xg
     } else {
-        stack $xg $ring(pin,$in)
+        stack $xg $ring(pin,$net)
     }
+}
 
-    # sources to the rails
-    set xs [expr {$xc - $ln/2.0 - 0.145}]
+proc pfet_source {xp w} {
+    global py rail
+    set xps [expr {$xp - 0.22}]
+    rect m1 [expr {$xps - 0.115}] [expr {$py + $w - 0.1}] [expr {$xps + 0.115}] [expr {$rail + 0.25}]
+}
+
+# inverter stage column at xc; left is the series nfet's source net
+proc stage {name xc in out {left VSS}} {
+    global ny nby sby sy pby py ring
+    nfet_at MN${name}R $xc $nby 0.42 2.6
+    nfet_at MN$name $xc $sby 0.42 1
+    set xd [expr {$xc + 0.645}]
+    set xp [expr {$xd - 0.22}]
+    pfet_at MP$name $xp $pby 0.84 0.15
+    set xg [expr {$xc + 0.38}]
+    rect m1 [expr {$xg - 0.1}] [expr {$sy + 0.62}] [expr {$xg + 0.1}] [expr {$pby + 0.2}]
+    gate_via $in $xg
+
+    # series source to VSS, series drain up to the switching source
+    set xs [expr {$xc - 1.445}]
     if {$left eq "VSS"} {
         rect m1 [expr {$xs - 0.115}] 0.25 [expr {$xs + 0.115}] [expr {$ny + 0.1}]
     }
-    set xps [expr {$xp - 0.22}]
-    rect m1 [expr {$xps - 0.115}] [expr {$py + $pw - 0.1}] [expr {$xps + 0.115}] [expr {$py + $pw + 0.75}]
+    set xm [expr {$xc + 1.445}]
+    set xn [expr {$xc - 0.645}]
+    via1 $xm [expr {$ny + 0.21}]
+    via1 $xn [expr {$sy + 0.21}]
+    rect m2 [expr {$xm - 0.1}] [expr {$ny + 0.21}] [expr {$xm + 0.1}] 2.05
+    rect m2 [expr {$xn - 0.1}] 1.85 [expr {$xm + 0.1}] 2.05
+    rect m2 [expr {$xn - 0.1}] 1.85 [expr {$xn + 0.1}] [expr {$sy + 0.21}]
+    pfet_source $xp 0.84
 
     # drain column
-    if {$out ne ""} {
-        set xcol [expr {$xd + 0.12}]
-        via1 $xd [expr {$ny + $wn/2.0}]
-        via1 $xd [expr {$py + $pw/2.0}]
-        rect m2 [expr {$xcol - 0.07}] [expr {$ny + $wn/2.0}] [expr {$xcol + 0.07}] [expr {$py + $pw/2.0}]
-        ring_via $out $xcol
-    }
+    set xcol [expr {$xd + 0.12}]
+    via1 $xd [expr {$sy + 0.21}]
+    via1 $xd [expr {$py + 0.42}]
+    rect m2 [expr {$xcol - 0.07}] [expr {$sy + 0.21}] [expr {$xcol + 0.07}] [expr {$py + 0.42}]
+    if {$out ne ""} { ring_via $out $xcol }
     return [list $xs $xd $xp]
 }
 
-# NAND3: series nfets FINISH_N, RING_EN, N6 from VSS up to N0, parallel pfets onto N0
-lassign [stage 0C 2.8 1 0.15 FINISH_N ""] c_s c_d c_p           ;# MN0C W 1 L 0.15, MP0C W 0.42 L 0.15
-lassign [stage 0B 4.2 1 0.15 RING_EN "" NS2] b_s b_d b_p         ;# MN0B W 1 L 0.15, MP0B W 0.42 L 0.15
-lassign [stage 0A 6.6 0.42 2 N6 N0 NS1] a_s a_d a_p              ;# MN0A W 0.42 L 2, MP0A W 0.42 L 0.15
+# NAND3 gate columns: one nfet on the bottom level under its pfet
+proc gate_column {name xc w in} {
+    global ny nby pby
+    nfet_at MN$name $xc $nby $w 0.15
+    pfet_at MP$name $xc $pby 0.42 0.15
+    rect m1 [expr {$xc - 0.1}] [expr {$ny + $w + 0.2}] [expr {$xc + 0.1}] [expr {$pby + 0.2}]
+    gate_via $in $xc
+    pfet_source $xc 0.42
+    return [list [expr {$xc - 0.22}] [expr {$xc + 0.22}] $xc]
+}
+
+# NAND3: FINISH_N, RING_EN, the series nfet and N6 from VSS up to N0, parallel pfets onto N0
+lassign [gate_column 0C 2.8 1 FINISH_N] c_s c_d c_p              ;# MN0C W 1 L 0.15, MP0C W 0.42 L 0.15
+rect m1 [expr {$c_s - 0.115}] 0.25 [expr {$c_s + 0.115}] [expr {$ny + 0.1}]
+lassign [gate_column 0B 4.2 1 RING_EN] b_s b_d b_p               ;# MN0B W 1 L 0.15, MP0B W 0.42 L 0.15
+set xa 6.6
+lassign [stage 0A $xa N6 N0 NS1] a_s a_d a_p                     ;# MN0R W 0.42 L 2.6, MN0A W 0.42 L 1, MP0A W 0.84 L 0.15
 set jy [list 0.64 0.87]
 rect m1 [expr {$c_d - 0.115}] [lindex $jy 0] [expr {$b_s + 0.115}] [lindex $jy 1]
 rect m1 [expr {$c_d - 0.115}] [lindex $jy 0] [expr {$c_d + 0.115}] [expr {$ny + 0.1}]
@@ -417,16 +463,22 @@ rect m1 [expr {$b_s - 0.115}] [lindex $jy 0] [expr {$b_s + 0.115}] [expr {$ny + 
 rect m1 [expr {$b_d - 0.115}] [lindex $jy 0] [expr {$a_s + 0.115}] [lindex $jy 1]
 rect m1 [expr {$b_d - 0.115}] [lindex $jy 0] [expr {$b_d + 0.115}] [expr {$ny + 0.1}]
 rect m1 [expr {$a_s - 0.115}] [lindex $jy 0] [expr {$a_s + 0.115}] [expr {$ny + 0.1}]
-set ypd [expr {$py + $pw/2.0}]
+set ypd [expr {$py + 0.21}]
 foreach xd [list [expr {$c_p + 0.22}] [expr {$b_p + 0.22}]] { via1 $xd $ypd }
 rect m2 [expr {$c_p + 0.12}] [expr {$ypd - 0.1}] [expr {$a_d + 0.19}] [expr {$ypd + 0.1}]
 
-set x 6.6
+set x $xa
 foreach {stage in out} {6 N5 N6 1 N0 N1 5 TAPB N5 2 N1 N2 4 TAPA TAPB 3 N2 TAPA} {
-    set x [expr {$x + 2.9}]
-    stage $stage $x 0.42 2 $in $out                 ;# MN W 0.42 L 2, MP W 0.42 L 0.15
+    set x [expr {$x + 3.5}]
+    stage $stage $x $in $out                        ;# MNR W 0.42 L 2.6, MN W 0.42 L 1, MP W 0.84 L 0.15
 }
 set ring_width [expr {$x + 2.0}]
+
+# series gates onto VRING
+rect m1 [expr {$xa - 1.2}] [lindex $bias 0] [expr {$x + 1.2}] [lindex $bias 1]
+via1 [expr {$xa - 1.1}] 1.725
+rect m2 1.3 1.625 [expr {$xa - 1.1}] 1.825
+rect m2 1.3 1.625 1.5 [expr {$rail + 0.25}]
 
 # rails
 tap_rail 0.3 $ring_width 0.0 p
