@@ -309,9 +309,11 @@ nmos M4 0.42 1 middle VSS Y                     ;# W 0.42 L 1
 row_end VSS
 
 # LEVEL SHIFTER
-# The input pair stands first, next to the ring's taps.
-row_begin rcc_ls 0.84 2.0 {INB INA OB O G1 G2 RA RB Q QB SQ SQB OUT} {INA INB OUT}
+# The input pair stands first, and its tracks start at the cell's edge next to the ring's taps.
+row_begin rcc_ls 0.84 2.0 {INB INA OB O G1 G2 RA RB Q QB SQ SQB OUT} {OUT}
 set row(topnet) VDD
+reach INA 2.0
+reach INB 2.0
 nmos MN1 0.84 0.15 INA VSS OB                   ;# W 0.84 L 0.15, input pair
 nmos MN2 0.84 0.15 INB VSS O                    ;# W 0.84 L 0.15, input pair
 nmos MRB 0.56 0.15 INA VSS RB                   ;# W 0.56 L 0.15
@@ -671,7 +673,7 @@ set lsx [expr {$x0 + $cellinfo(rcc_ring,width) + 1.5}]
 place rcc_ls $lsx $y1
 foreach {net pin} {TAPA INA TAPB INB} {
     set y [expr {$y1 + $cellinfo(rcc_ls,track,$pin)}]
-    rect m3 [expr {$x0 + $cellinfo(rcc_ring,width) - 0.5}] [expr {$y - 0.185}] [expr {$lsx + 2.2}] [expr {$y + 0.185}]
+    rect m3 [expr {$x0 + $cellinfo(rcc_ring,width) - 0.5}] [expr {$y - 0.185}] [expr {$lsx + 2.7}] [expr {$y + 0.185}]
 }
 set xgap [expr {$x0 + $cellinfo(rcc_ring,width)}]
 rect m1 [expr {$xgap - 0.1}] $yr1 [expr {$xgap + 0.5}] [expr {$yr1 + 0.5}]
