@@ -232,13 +232,25 @@ proc row_end {vss {railx {}}} {
 }
 
 # FLIP-FLOP
-# Drawn once and placed four times in the comparator row.
+# Drawn once and placed four times in the comparator row. Each cell's pins are reached from the level
+# above at these distances from its left edge, inside the spans of their own tracks.
+set pins(rcc_dff) {D 6.8 CLK 12.0 RST_N 20.0 Q 30.0 QN 36.4}
+set pins(rcc_inv) {A 3.2 Y 4.2}
+set pins(rcc_xor2) {A 4.5 B 8.0 Y 14.0}
+set pins(rcc_delay) {A 2.5 Y 4.5}
+
+proc reach_pins {cell} {
+    global pins
+    foreach {net x} $pins($cell) { reach $net $x }
+}
+
 set dff_tracks {D CLK RST_N clk_n master_in master_keep_p master_keep_n master master_stack
     slave_in slave_keep_p slave_keep_n slave_stack Q QN}
 set tc_nmax 0.42
 set tc_pmax 0.84
-row_begin rcc_dff $tc_nmax $tc_pmax $dff_tracks {D CLK RST_N Q QN}
+row_begin rcc_dff $tc_nmax $tc_pmax $dff_tracks
 set row(topnet) VDD
+reach_pins rcc_dff
 pmos M1 0.42 0.15 CLK VDD clk_n                 ;# W 0.42 L 0.15
 nmos M2 0.42 0.15 CLK VSS clk_n                 ;# W 0.42 L 0.15
 pmos M4 0.42 0.15 CLK master_in D               ;# W 0.42 L 0.15
@@ -267,7 +279,8 @@ row_end VSS
 
 # INVERTER, XOR AND DELAY
 # Same rail heights and channel as the flip-flop, so the comparator row abuts.
-row_begin rcc_inv $tc_nmax $tc_pmax $dff_tracks {A Y}
+row_begin rcc_inv $tc_nmax $tc_pmax $dff_tracks
+reach_pins rcc_inv
 set row(track,A) $row(track,D)
 set row(track,Y) $row(track,Q)
 array unset row track,D
@@ -278,7 +291,8 @@ nmos M2 0.42 0.15 A VSS Y                       ;# W 0.42 L 0.15
 set row(x) [expr {$row(x) + 1.5}]
 row_end VSS
 
-row_begin rcc_xor2 $tc_nmax $tc_pmax $dff_tracks {A B Y nor_out}
+row_begin rcc_xor2 $tc_nmax $tc_pmax $dff_tracks
+reach_pins rcc_xor2
 foreach {new old} {A D B CLK Y Q nor_out clk_n nor_mid master_in aoi_mid master aoi_stack master_stack} {
     set row(track,$new) $row(track,$old)
 }
@@ -296,7 +310,8 @@ nmos M9 0.42 0.15 B VSS aoi_stack               ;# W 0.42 L 0.15
 nmos M10 0.42 0.15 nor_out VSS Y                ;# W 0.42 L 0.15
 row_end VSS
 
-row_begin rcc_delay $tc_nmax $tc_pmax $dff_tracks {A Y}
+row_begin rcc_delay $tc_nmax $tc_pmax $dff_tracks
+reach_pins rcc_delay
 set row(track,A) $row(track,D)
 set row(track,Y) $row(track,Q)
 set row(track,middle) $row(track,clk_n)
@@ -525,10 +540,24 @@ set cellinfo(rcc_ring,height) [expr {$rail + 0.7}]
 set cellinfo(rcc_ring,VRING) [expr {$rail + 0.25}]
 save rcc_ring
 
+# COMPARATOR ROW
+load rcc_tc -force
+set x 0
+# The shadow flip-flop sits over the reference latch's output, since REF comes from a minimum inverter.
+foreach inst {dff1 inv dff3 delay xor dff2 dff4} cell {rcc_dff rcc_inv rcc_dff rcc_delay rcc_xor2 rcc_dff rcc_dff} {
+    box ${x}um 0um ${x}um 0um
+    getcell $cell child 0 0
+    set tc_x($inst) $x
+    set tc_cell($inst) $cell
+    set x [expr {$x + $cellinfo($cell,width) - 0.3}]
+}
+save rcc_tc
+
 # REFERENCE
 row_begin rcc_ref 1.0 1.0 {PH RST_N TOP CR BOT0 BOT1 BOT2 TRIM0 TRIM1 TRIM2 X Y SO expired expired_n set_stack
-    clear_stack hold_stack hold_keep armed_n armed arm_keep arm_stack REF VSS} {PH RST_N REF TRIM0 TRIM1 TRIM2}
+    clear_stack hold_stack hold_keep armed_n armed arm_keep arm_stack REF VSS} {PH RST_N TRIM0 TRIM1 TRIM2}
 set row(topnet) VDD
+reach REF [expr {$tc_x(dff3) + [dict get $pins(rcc_dff) CLK]}]
 pmos MSW 1 0.15 PH VDD TOP                      ;# W 1 L 0.15
 nmos MT0 0.42 0.15 TRIM0 VSS BOT0               ;# W 0.42 L 0.15
 nmos MT1 0.42 0.15 TRIM1 VSS BOT1               ;# W 0.42 L 0.15
@@ -630,19 +659,6 @@ for {set i -1} {$i <= $res_segments} {incr i} {
 }
 row_end VSS $railx
 
-# COMPARATOR ROW
-load rcc_tc -force
-set x 0
-# The three flip-flops on CLK_RING sit together at the level shifter's end of the row.
-foreach inst {dff1 inv dff2 dff4 xor delay dff3} cell {rcc_dff rcc_inv rcc_dff rcc_dff rcc_xor2 rcc_delay rcc_dff} {
-    box ${x}um 0um ${x}um 0um
-    getcell $cell child 0 0
-    set tc_x($inst) $x
-    set tc_cell($inst) $cell
-    set x [expr {$x + $cellinfo($cell,width) - 0.3}]
-}
-save rcc_tc
-
 # CORE
 # Three rows: ring and level shifter inside a substrate guard ring, the comparator, the reference.
 # Nets between rows run on m3 buses in the channels and reach their cells' m3 tracks through m4 drops.
@@ -720,20 +736,22 @@ set drops {}
 lappend drops [list RING_EN [expr {$x0 + 4.2}] $yr1 rcc_ring RING_EN]
 lappend drops [list FINISH_N [expr {$x0 + 2.8}] $yr1 rcc_ring FINISH_N]
 lappend drops [list CLK_RING [expr {$x0 + $w1 - 1.5}] $y1 rcc_ls OUT]
-foreach {inst net pin offset} {
-    dff1 PH D 3.0  dff1 CLK_RING CLK 5.0  dff1 TC_RST_N RST_N 7.0  dff1 q1 Q 9.0
-    inv q1 A 2.5  inv PH Y 4.5
-    dff3 shadow_n D 3.0  dff3 REF CLK 5.0  dff3 TC_RST_N RST_N 7.0  dff3 shadow Q 9.0  dff3 shadow_n QN 11.0
-    delay shadow A 2.5  delay shadow_late Y 4.5
-    dff2 shadow_late D 3.0  dff2 CLK_RING CLK 5.0  dff2 TC_RST_N RST_N 7.0  dff2 main Q 9.0
-    xor main A 3.0  xor shadow B 5.0  xor mismatch Y 7.0
-    dff4 mismatch D 3.0  dff4 CLK_RING CLK 5.0  dff4 TC_RST_N RST_N 7.0  dff4 FINISH Q 9.0  dff4 FINISH_N QN 11.0
+foreach {inst net pin} {
+    dff1 PH D  dff1 CLK_RING CLK  dff1 TC_RST_N RST_N  dff1 q1 Q
+    inv q1 A  inv PH Y
+    dff3 shadow_n D  dff3 REF CLK  dff3 TC_RST_N RST_N  dff3 shadow Q  dff3 shadow_n QN
+    delay shadow A  delay shadow_late Y
+    xor main A  xor shadow B  xor mismatch Y
+    dff2 shadow_late D  dff2 CLK_RING CLK  dff2 TC_RST_N RST_N  dff2 main Q
+    dff4 mismatch D  dff4 CLK_RING CLK  dff4 TC_RST_N RST_N  dff4 FINISH Q  dff4 FINISH_N QN
 } {
+    set offset [dict get $pins($tc_cell($inst)) $pin]
     lappend drops [list $net [expr {$x0 + $tc_x($inst) + $offset}] $y2 $tc_cell($inst) $pin]
 }
-foreach {net pin offset} {PH PH 3.0 REF REF 4.0 reset_ref RST_N 5.0 TRIM0 TRIM0 6.0 TRIM1 TRIM1 7.0 TRIM2 TRIM2 8.0} {
+foreach {net pin offset} {PH PH 3.0 reset_ref RST_N 5.0 TRIM0 TRIM0 6.0 TRIM1 TRIM1 7.0 TRIM2 TRIM2 8.0} {
     lappend drops [list $net [expr {$x0 + $offset}] $y3 rcc_ref $pin]
 }
+lappend drops [list REF [expr {$x0 + $tc_x(dff3) + [dict get $pins(rcc_dff) CLK]}] $y3 rcc_ref REF]
 foreach d $drops {
     lassign $d net x yrow cell pin
     drop $x $by($net) [expr {$yrow + [track_y $cell $pin]}]
