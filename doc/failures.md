@@ -223,15 +223,24 @@ and `signoff sim signoff/core.toml core`.
 - LVS failed with FINISH_N's gate strip on a net of its own: the ring's FINISH_N track ended short of
   the drop that feeds it. Fix: the enable gates are now reached by drops onto their gate strips.
 - The first extracted core ran its ring at 110.8 MHz (tt, 0 C, held rail at VDD) against 239.5 MHz on
-  the schematic. Each ring node carried 7.5 to 10.3 fF of wiring against the schematic's 1.5 fF, since
-  every stage node crossed a 12 um channel shared with the level shifter's nets. Removing the ring's
-  wiring capacitors from the extracted netlist gave 251.5 MHz, so the wiring alone made the difference.
-  Fix: the ring is drawn as stage columns (nfet under pfet on one gate strip and one drain column) with
-  only its own seven tracks between the rows, ordered so that no two successive stage nodes run side by
-  side, and the level shifter is a row of its own. The ring nodes now carry 3.7 to 4.9 fF and the ring
-  runs at 148.9 MHz. Removing only the ring-to-ring or only the ring-to-supply capacitors gave 182 and
-  185 MHz, so the ring is still about 1.6 times slower drawn than on the schematic. Not fixed in the
-  layout: the ring's own sizing has to account for about 4 fF of wiring on each node.
+  the schematic without its estimated wire loads. Each ring node carried 7.5 to 10.3 fF of wiring
+  against the schematic's 1.5 fF, since every stage node crossed a 12 um channel shared with the level
+  shifter's nets. Removing the ring's wiring capacitors from the extracted netlist gave 251.5 MHz, so
+  the wiring alone made the difference. Fix: the ring is drawn as stage columns (nfet under pfet on one
+  gate strip and one drain column) with only its own tracks between the rows, and the level shifter is
+  a row of its own. The ring nodes then carried 3.7 to 4.9 fF and the ring ran at 148.9 MHz; removing
+  only the ring-to-ring or only the ring-to-supply capacitors gave 182 and 185 MHz. With the seven ring
+  wires on three shared tracks it ran at 151.8 MHz. Not fixed in the layout: the ring's sizing has to
+  allow for about 3 to 4 fF of wiring on each node.
+- With the ring of series pull-downs and the mirror-assisted level shifter, TAPA and TAPB carried 12 fF
+  of wiring, because the input pair's tracks ran across the whole 22-device level shifter, and the ring
+  ran at 151.0 MHz (tt, 0 C). Fix: the input tracks end at the input pair, which gives 6.2 and 7.0 fF
+  and 177.4 MHz.
+- REF carried 52 fF of wiring once the three flip-flops on CLK_RING had been grouped, because the shadow
+  flip-flop ended up at the far end of the comparator row from the reference latch's minimum output
+  inverter, and every flip-flop pin ran a track across the whole 38 um cell. Fix: the shadow flip-flop
+  sits over the latch's output and each pin's track spans only its own devices, which gives REF 23 fF
+  and the comparator's internal nets 12 to 28 fF.
 - The timing node CR carried 52.8 fF of wiring, most of it a track running past the whole capacitor
   array to the resistor. Fix: the resistor's CR end faces the capacitor and joins its m4 strip, and the
   Schmitt trigger's CR devices sit next to the capacitor, which gives 29.6 fF.
