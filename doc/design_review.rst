@@ -108,3 +108,77 @@ A second reading of the plan and the specification found three more cases.
      - e_second_pj is the sum of the simulated energy and the clk-domain estimate, with both parts
        printed, and the counter netlist carries an estimated wire load on every net.
      - Now: energy. Later: the routed ring-clock netlist with its clock buffers and extracted wires.
+
+Review of the first cut
+-----------------------
+
+The first cut was read against the specification and the plan, with its CI run's waveforms and a few
+runs of single blocks and whole conversions. Each finding held, and each fix below was made and run.
+Figures here are from the schematic unless they say otherwise; the datasheet gives the extracted ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The code of 102 at slow_low_rc held only through the bench's 1 pF pad. With 11.3 pF in total on
+       SENSE the first cut gave about 94.
+     - high
+     - The convert and energy benches put 11.3 pF in total on SENSE behind 100 ohm (22 pF in total for
+       the second conversion), and C_p was cut to 45 to 50 fF at 1 V.
+     - convert at the five corners: code 117 at slow_low_rc on the schematic (the corner with the
+       fewest cycles), and the code row on the extracted core in CI.
+   * - D2
+     - At fs, 0 C, 1.62 V the ratioed level shifter stopped below 0.71 V of VRING, where the reference
+       expires, and the conversion hung until the watchdog.
+     - high
+     - The shifter's nodes rise through a pfet mirror of a reference nfet on the input that should raise
+       them, cut once the opposite node has fallen, so the low-swing inputs never fight a strong pull-up.
+     - make crossings: the ring bench at every process skew, 0 and 70 C, 1.62 and 1.98 V toggles
+       CLK_RING at a held rail of 0.5 V (doc/crossings.md), and whole conversions at fs, 0 C, 1.62 V with
+       high R and C and at sf, 70 C, 1.98 V with low R and C.
+   * - D3
+     - ref runts cut by ph clocked the shadow flip-flop, so the finish edge was not monotonic in the
+       period.
+     - high
+     - ref is a latch set by the Schmitt output and cleared only in the next window, and a delay ahead
+       of the main flip-flop lets the finish flip-flop see the XOR whenever main sees the shadow.
+     - The expiry bench (rows expiry_monotonic and expiry_swing at tt) sweeps the start voltage across
+       a window and prints the finish index and the smallest ref and shadow swings.
+   * - D4
+     - 100 pF at slow took 21.7 us from start to ready, and code, energy and conversion time pull on one
+       cycle count.
+     - high
+     - A ring about 20% faster at ss with C_p of 45 to 50 fF, t_R of 45 ns at slow, clk 8 to 12 MHz.
+     - make conv100 (doc/conv100.md): 100 pF behind 200 ohm from 0 V at 8 MHz at the five corners.
+   * - D5
+     - The clk domain cost 33 pJ of 140, from always-clocked flip-flops and a code mux following the
+       count at the ring rate.
+     - medium
+     - The code register loads the count once and error carries saturation and timeout; during run only
+       the finish synchroniser, the watchdog's first stage and the state gate's latch see clk. OpenSTA
+       (read_vcd, report_power) gives the clk domain's energy, and Yosys's write_spice the counter's
+       netlist.
+     - The energy bench's breakdown: 19.4 pJ for the clk domain at tt, still over its 5 pJ budget.
+   * - D6
+     - Analog-only runs stepped at 0.5 ns or more and one lost a ph toggle.
+     - medium
+     - Every bench sets its largest step from the edges it measures.
+     - Each bench once at half the step (doc/crossings.md, "Time steps").
+   * - D7
+     - 1 um MIM units were under the generator's minimum and smaller than the Schmitt gate on the timing
+       node.
+     - medium
+     - Eleven 2 um by 2 um units (base 4, trims 1, 2, 4), about 74 fF of the 100 fF on the timing node,
+       with R at 530 kohm.
+     - LVS of the drawn core (signoff/core.toml), and t_R at each trim code from the ref bench.
+   * - D8
+     - The documents stated what the runs contradicted (every code even, t_R of 54 ns at tt).
+     - low
+     - The documents give only what a named run printed.
+     - The datasheet names the run of each figure.
