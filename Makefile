@@ -7,8 +7,8 @@ LEAVES := rcc_switch rcc_ring rcc_ls rcc_ref rcc_dff rcc_inv rcc_xor2 rcc_delay
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/rawcapcount.toml
 
-.PHONY: all netlists layout convert conv100 crossings test pytest signoff plots clean
-all: netlists logic
+.PHONY: all netlists layout layout-png convert conv100 crossings test pytest signoff plots clean
+all: netlists logic layout
 
 # LEAF NETLISTS
 # xschem exits 0 on a broken symbol, so the netlist itself is checked for its subcircuit.
@@ -27,7 +27,10 @@ include mk/logic.mk
 # Magic draws the core into build/layout from fresh cells; a stale .mag there makes gds write fail.
 # LVS takes a flat copy of the core's netlist without its estimated wire loads.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/rcc_core.gds build/layout/rcc_core_lvs.spice doc/rcc_core_layout.png
+layout: build/layout/rcc_core.gds build/layout/rcc_core_lvs.spice
+
+# The PNG in doc/ is generated here and committed with layout/png.py.
+layout-png: doc/rcc_core_layout.png
 
 build/layout/rcc_core.gds: layout/rcc_core.tcl
 	@mkdir -p build/layout
@@ -77,8 +80,12 @@ crossings: all
 pytest: all
 	python3 -m pytest -q tests
 
+# Both configurations run even when the first fails, and either failing fails the target.
 signoff: all
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/core.toml || status=1; \
+	exit $$status
 
 test: pytest signoff
 	@echo "signoff/pending:"; cat signoff/pending

@@ -12,9 +12,4 @@ xls VDD VSS TAPA TAPB CLK_RING rcc_ls
 xref VDD VSS PH TC_RST_N TRIM0 TRIM1 TRIM2 REF rcc_ref
 xtc VDD VSS CLK_RING REF TC_RST_N PH FINISH FINISH_N rcc_tc
 
-* ESTIMATED WIRE LOADS
-* CLK_RING runs from the level shifter to the comparator row and out to the counter
-cclk CLK_RING VSS 25f
-cfin FINISH_N VSS 3f
-cph PH VSS 3f
 .ends

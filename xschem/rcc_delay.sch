@@ -44,7 +44,5 @@ C {lab_pin.sym} 680 -80 2 0 {name=l14 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 720 -50 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 -80 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {L=1: the pair takes 0.7 to 1.5 ns against 0.12 to 0.27 ns through the XOR, so main sees a shadow toggle after the finish flip-flop sees the XOR} 760 -120 0 0 0.2 0.2 {}
-C {capa.sym} -200 200 0 0 {name=C1 m=1 value=1f}
 C {lab_pin.sym} -200 170 0 0 {name=l17 sig_type=std_logic lab=Y}
 C {lab_pin.sym} -200 230 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {estimated wire load} -170 190 0 0 0.2 0.2 {}

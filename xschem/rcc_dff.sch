@@ -227,15 +227,9 @@ C {lab_pin.sym} 1340 800 2 0 {name=l94 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1380 830 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 800 0 0 {name=l96 sig_type=std_logic lab=VSS}
 T {W=0.42: minimum} 1420 760 0 0 0.2 0.2 {}
-C {capa.sym} -200 200 0 0 {name=C1 m=1 value=0.5f}
 C {lab_pin.sym} -200 170 0 0 {name=l97 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} -200 230 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {estimated wire load} -180 190 0 0 0.2 0.2 {}
-C {capa.sym} -200 320 0 0 {name=C2 m=1 value=0.5f}
 C {lab_pin.sym} -200 290 0 0 {name=l99 sig_type=std_logic lab=Q}
 C {lab_pin.sym} -200 350 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {estimated wire load} -180 310 0 0 0.2 0.2 {}
-C {capa.sym} -200 440 0 0 {name=C3 m=1 value=0.5f}
 C {lab_pin.sym} -200 410 0 0 {name=l101 sig_type=std_logic lab=QN}
 C {lab_pin.sym} -200 470 0 0 {name=l102 sig_type=std_logic lab=VSS}
-T {estimated wire load} -180 430 0 0 0.2 0.2 {}

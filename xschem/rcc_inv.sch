@@ -26,7 +26,5 @@ C {lab_pin.sym} 500 -200 2 0 {name=l6 sig_type=std_logic lab=A}
 C {lab_pin.sym} 540 -170 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 -200 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {W=0.42: minimum} 580 -240 0 0 0.2 0.2 {}
-C {capa.sym} -200 200 0 0 {name=C1 m=1 value=1f}
 C {lab_pin.sym} -200 170 0 0 {name=l9 sig_type=std_logic lab=Y}
 C {lab_pin.sym} -200 230 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {estimated wire load} -180 190 0 0 0.2 0.2 {}

@@ -194,22 +194,15 @@ C {lab_pin.sym} 2220 70 0 0 {name=l85 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2220 130 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2180 100 0 0 {name=l87 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 2220 100 0 0 {name=l88 sig_type=std_logic lab=VSS}
-C {capa.sym} 150 400 0 0 {name=CW1 m=1 value=1f}
 C {lab_pin.sym} 150 370 0 0 {name=l89 sig_type=std_logic lab=O}
 C {lab_pin.sym} 150 430 0 0 {name=l90 sig_type=std_logic lab=VSS}
-C {capa.sym} 250 400 0 0 {name=CW2 m=1 value=1f}
 C {lab_pin.sym} 250 370 0 0 {name=l91 sig_type=std_logic lab=OB}
 C {lab_pin.sym} 250 430 0 0 {name=l92 sig_type=std_logic lab=VSS}
-C {capa.sym} 1500 400 0 0 {name=CW3 m=1 value=1f}
 C {lab_pin.sym} 1500 370 0 0 {name=l93 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1500 430 0 0 {name=l94 sig_type=std_logic lab=VSS}
-C {capa.sym} 1600 400 0 0 {name=CW4 m=1 value=0.5f}
 C {lab_pin.sym} 1600 370 0 0 {name=l95 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1600 430 0 0 {name=l96 sig_type=std_logic lab=VSS}
-C {capa.sym} 700 400 0 0 {name=CW5 m=1 value=0.5f}
 C {lab_pin.sym} 700 370 0 0 {name=l97 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 700 430 0 0 {name=l98 sig_type=std_logic lab=VSS}
-C {capa.sym} 1100 400 0 0 {name=CW6 m=1 value=0.5f}
 C {lab_pin.sym} 1100 370 0 0 {name=l99 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 1100 430 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {CW1 to CW6: estimated wire load} 150 460 0 0 0.2 0.2 {}

@@ -36,10 +36,8 @@ C {lab_pin.sym} -220 -260 2 0 {name=l9 sig_type=std_logic lab=PH}
 C {lab_pin.sym} -180 -230 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 -260 0 0 {name=l11 sig_type=std_logic lab=VSS}
 T {W=1: clears about 100 fF in well under one ring period} -140 -300 0 0 0.2 0.2 {}
-C {capa.sym} 200 -420 0 0 {name=CWCR m=1 value=2f}
 C {lab_pin.sym} 200 -450 0 0 {name=l12 sig_type=std_logic lab=CR}
 C {lab_pin.sym} 200 -390 0 0 {name=l13 sig_type=std_logic lab=VSS}
-T {estimated wire load} 230 -430 0 0 0.2 0.2 {}
 T {TRIM CAPACITOR} -400 -120 0 0 0.4 0.4 {}
 T {eleven equal 2 um x 2 um units, the smallest that the kit generator draws, in one common-centroid array: base 4, trim 1, 2 and 4 with bottom-plate switches} -400 -90 0 0 0.2 0.2 {}
 T {at trim 100 the array is about 74 fF of the 100 fF on CR, so the Schmitt gate is a small part of t_R} -400 -70 0 0 0.2 0.2 {}
@@ -371,7 +369,5 @@ C {lab_pin.sym} 1680 440 2 0 {name=l157 sig_type=std_logic lab=expired_n}
 C {lab_pin.sym} 1720 470 0 0 {name=l158 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 440 0 0 {name=l159 sig_type=std_logic lab=VSS}
 T {W=0.42: minimum} 1760 400 0 0 0.2 0.2 {}
-C {capa.sym} 2300 380 0 0 {name=CWREF m=1 value=3f}
 C {lab_pin.sym} 2300 350 0 0 {name=l160 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 2300 410 0 0 {name=l161 sig_type=std_logic lab=VSS}
-T {estimated wire load} 2330 370 0 0 0.2 0.2 {}

@@ -74,7 +74,6 @@ C {lab_pin.sym} 20 380 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 350 0 0 {name=l27 sig_type=std_logic lab=FINISH_N}
 C {lab_pin.sym} 20 350 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {W=1 L=0.15: gated at full VDD, short so the stack adds little to the loop stage} 40 390 0 0 0.2 0.2 {}
-C {capa.sym} 300 150 0 0 {name=CW0 m=1 value=1.5f}
 C {lab_pin.sym} 300 120 0 0 {name=l29 sig_type=std_logic lab=N0}
 C {lab_pin.sym} 300 180 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -104,7 +103,6 @@ C {lab_pin.sym} 520 80 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 50 0 0 {name=l41 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 520 50 0 0 {name=l42 sig_type=std_logic lab=VSS}
 T {L=2.6 at VRING: sets the rail-at-VDD speed; its gate charge stays on VRING} 540 90 0 0 0.2 0.2 {}
-C {capa.sym} 600 150 0 0 {name=CW1 m=1 value=1.5f}
 C {lab_pin.sym} 600 120 0 0 {name=l43 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 600 180 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 750 -300 0 0 {name=MP2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -131,7 +129,6 @@ C {lab_pin.sym} 770 20 0 0 {name=l53 sig_type=std_logic lab=NR2}
 C {lab_pin.sym} 770 80 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 730 50 0 0 {name=l55 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 770 50 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {capa.sym} 850 150 0 0 {name=CW2 m=1 value=1.5f}
 C {lab_pin.sym} 850 120 0 0 {name=l57 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 850 180 0 0 {name=l58 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MP3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -158,7 +155,6 @@ C {lab_pin.sym} 1020 20 0 0 {name=l67 sig_type=std_logic lab=NR3}
 C {lab_pin.sym} 1020 80 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 50 0 0 {name=l69 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 1020 50 0 0 {name=l70 sig_type=std_logic lab=VSS}
-C {capa.sym} 1100 150 0 0 {name=CW3 m=1 value=1.5f}
 C {lab_pin.sym} 1100 120 0 0 {name=l71 sig_type=std_logic lab=TAPA}
 C {lab_pin.sym} 1100 180 0 0 {name=l72 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1250 -300 0 0 {name=MP4 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -185,7 +181,6 @@ C {lab_pin.sym} 1270 20 0 0 {name=l81 sig_type=std_logic lab=NR4}
 C {lab_pin.sym} 1270 80 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1230 50 0 0 {name=l83 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 1270 50 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {capa.sym} 1350 150 0 0 {name=CW4 m=1 value=1.5f}
 C {lab_pin.sym} 1350 120 0 0 {name=l85 sig_type=std_logic lab=TAPB}
 C {lab_pin.sym} 1350 180 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=MP5 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -212,7 +207,6 @@ C {lab_pin.sym} 1520 20 0 0 {name=l95 sig_type=std_logic lab=NR5}
 C {lab_pin.sym} 1520 80 0 0 {name=l96 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 50 0 0 {name=l97 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 1520 50 0 0 {name=l98 sig_type=std_logic lab=VSS}
-C {capa.sym} 1600 150 0 0 {name=CW5 m=1 value=1.5f}
 C {lab_pin.sym} 1600 120 0 0 {name=l99 sig_type=std_logic lab=N5}
 C {lab_pin.sym} 1600 180 0 0 {name=l100 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1750 -300 0 0 {name=MP6 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -239,7 +233,5 @@ C {lab_pin.sym} 1770 20 0 0 {name=l109 sig_type=std_logic lab=NR6}
 C {lab_pin.sym} 1770 80 0 0 {name=l110 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1730 50 0 0 {name=l111 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 1770 50 0 0 {name=l112 sig_type=std_logic lab=VSS}
-C {capa.sym} 1850 150 0 0 {name=CW6 m=1 value=1.5f}
 C {lab_pin.sym} 1850 120 0 0 {name=l113 sig_type=std_logic lab=N6}
 C {lab_pin.sym} 1850 180 0 0 {name=l114 sig_type=std_logic lab=VSS}
-T {CW0 to CW6: estimated wire load, 1.5 fF a stage, equal lengths in layout} 500 280 0 0 0.2 0.2 {}
