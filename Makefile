@@ -57,8 +57,9 @@ convert: all
 # Outside CI. Each writes its table into doc/ with the commit that made it.
 CORNERS := tt,slow,fast,slow_low_rc,fast_high_rc
 conv100: all
+	@mkdir -p build/conv100 && git describe --always --dirty > build/revision.conv100
 	signoff sim $(CONFIG) conv100 --corner $(CORNERS) -j 5 --out build/conv100
-	python3 -m rawcapcount.record conv100 build/conv100 --corner $(CORNERS) \
+	python3 -m rawcapcount.record conv100 build/conv100 --corner $(CORNERS) --revision $$(cat build/revision.conv100) \
 	    --figure code --figure vstop --figure v_precharge --figure t_ready_us --figure run_us \
 	    --figure ready --figure error --figure ngspice_min > build/conv100/table.md
 	cat build/conv100/table.md
@@ -69,12 +70,13 @@ ALL_CROSSINGS = $(shell python3 -c "from rawcapcount.crossings import corners; p
 CONVERT_CROSSINGS := fs_0c_1v62_high_rc,sf_70c_1v98_low_rc
 crossings: all
 	python3 -m rawcapcount.crossings config
+	git describe --always --dirty > build/revision.crossings
 	signoff sim build/crossings/crossings.toml ring --corner $(RING_CROSSINGS) -j 8 --out build/crossings/ring
 	signoff sim build/crossings/crossings.toml ref --corner $(ALL_CROSSINGS) -j 8 --out build/crossings/ref
 	signoff sim build/crossings/crossings.toml convert --corner $(CONVERT_CROSSINGS) -j 2 --out build/crossings/convert
-	python3 -m rawcapcount.record ring build/crossings/ring --corner $(RING_CROSSINGS) > build/crossings/ring.md
-	python3 -m rawcapcount.record ref build/crossings/ref --corner $(ALL_CROSSINGS) > build/crossings/ref.md
-	python3 -m rawcapcount.record convert build/crossings/convert --corner $(CONVERT_CROSSINGS) > build/crossings/convert.md
+	python3 -m rawcapcount.record ring build/crossings/ring --revision $$(cat build/revision.crossings) --corner $(RING_CROSSINGS) > build/crossings/ring.md
+	python3 -m rawcapcount.record ref build/crossings/ref --revision $$(cat build/revision.crossings) --corner $(ALL_CROSSINGS) > build/crossings/ref.md
+	python3 -m rawcapcount.record convert build/crossings/convert --revision $$(cat build/revision.crossings) --corner $(CONVERT_CROSSINGS) > build/crossings/convert.md
 	cat build/crossings/*.md
 
 pytest: all

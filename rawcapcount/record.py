@@ -54,8 +54,10 @@ def main(argv=None):
     parser.add_argument("out", type=Path, help="the --out folder of the signoff sim run")
     parser.add_argument("--corner", required=True, help="corners, with commas between them")
     parser.add_argument("--figure", action="append", help="figures to show, in order; default: all")
+    parser.add_argument("--revision", help="the commit that the runs were made from, read before they started")
     args = parser.parse_args(argv)
-    revision = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    revision = args.revision or subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
+                                               text=True).stdout.strip()
     print(f"Run: `signoff sim` of the {args.bench} bench at each corner below, from commit {revision or 'unknown'}.\n")
     print(table(args.bench, args.out, args.corner.split(","), args.figure))
     return 0
