@@ -234,7 +234,7 @@ proc row_end {vss {railx {}}} {
 # FLIP-FLOP
 # Drawn once and placed four times in the comparator row. Each cell's pins are reached from the level
 # above at these distances from its left edge, inside the spans of their own tracks.
-set pins(rcc_dff) {D 6.8 CLK 12.0 RST_N 20.0 Q 30.0 QN 36.4}
+set pins(rcc_dff) {D 4.6 CLK 9.1 RST_N 25.2 Q 31.5 QN 36.4}
 set pins(rcc_inv) {A 3.2 Y 4.2}
 set pins(rcc_xor2) {A 4.5 B 8.0 Y 14.0}
 set pins(rcc_delay) {A 2.5 Y 4.5}
@@ -251,28 +251,28 @@ set tc_pmax 0.84
 row_begin rcc_dff $tc_nmax $tc_pmax $dff_tracks
 set row(topnet) VDD
 reach_pins rcc_dff
+nmos M3 0.42 0.15 clk_n D master_in             ;# W 0.42 L 0.15
+pmos M10 0.42 0.15 clk_n master_keep_p master_in ;# W 0.42 L 0.15
+pmos M4 0.42 0.15 CLK master_in D               ;# W 0.42 L 0.15
+nmos M11 0.42 0.15 CLK master_keep_n master_in  ;# W 0.42 L 0.15
 pmos M1 0.42 0.15 CLK VDD clk_n                 ;# W 0.42 L 0.15
 nmos M2 0.42 0.15 CLK VSS clk_n                 ;# W 0.42 L 0.15
-pmos M4 0.42 0.15 CLK master_in D               ;# W 0.42 L 0.15
-nmos M3 0.42 0.15 clk_n D master_in             ;# W 0.42 L 0.15
+nmos M13 0.42 0.15 CLK slave_in master          ;# W 0.42 L 0.15
+pmos M19 0.42 0.15 CLK slave_keep_p slave_in    ;# W 0.42 L 0.15
+pmos M14 0.42 0.15 clk_n master slave_in        ;# W 0.42 L 0.15
+nmos M20 0.42 0.15 clk_n slave_keep_n slave_in  ;# W 0.42 L 0.15
+nmos M12 0.42 0.15 master VSS master_keep_n     ;# W 0.42 L 0.15
+pmos M9 0.42 0.15 master VDD master_keep_p      ;# W 0.42 L 0.15
 pmos M5 0.42 0.15 master_in VDD master          ;# W 0.42 L 0.15
-pmos M6 0.42 0.15 RST_N VDD master              ;# W 0.42 L 0.15
 nmos M7 0.42 0.15 master_in master_stack master ;# W 0.42 L 0.15
 nmos M8 0.42 0.15 RST_N VSS master_stack        ;# W 0.42 L 0.15
-pmos M9 0.42 0.15 master VDD master_keep_p      ;# W 0.42 L 0.15
-pmos M10 0.42 0.15 clk_n master_keep_p master_in ;# W 0.42 L 0.15
-nmos M11 0.42 0.15 CLK master_keep_n master_in  ;# W 0.42 L 0.15
-nmos M12 0.42 0.15 master VSS master_keep_n     ;# W 0.42 L 0.15
-pmos M14 0.42 0.15 clk_n master slave_in        ;# W 0.42 L 0.15
-nmos M13 0.42 0.15 CLK slave_in master          ;# W 0.42 L 0.15
+pmos M6 0.42 0.15 RST_N VDD master              ;# W 0.42 L 0.15
+pmos M18 0.42 0.15 RST_N VDD slave_keep_p       ;# W 0.42 L 0.15
+nmos M22 0.42 0.15 RST_N VSS slave_stack        ;# W 0.42 L 0.15
+nmos M21 0.42 0.15 Q slave_stack slave_keep_n   ;# W 0.42 L 0.15
+pmos M17 0.42 0.15 Q VDD slave_keep_p           ;# W 0.42 L 0.15
 pmos M15 0.42 0.15 slave_in VDD Q               ;# W 0.42 L 0.15
 nmos M16 0.42 0.15 slave_in VSS Q               ;# W 0.42 L 0.15
-pmos M17 0.42 0.15 Q VDD slave_keep_p           ;# W 0.42 L 0.15
-pmos M18 0.42 0.15 RST_N VDD slave_keep_p       ;# W 0.42 L 0.15
-pmos M19 0.42 0.15 CLK slave_keep_p slave_in    ;# W 0.42 L 0.15
-nmos M20 0.42 0.15 clk_n slave_keep_n slave_in  ;# W 0.42 L 0.15
-nmos M21 0.42 0.15 Q slave_stack slave_keep_n   ;# W 0.42 L 0.15
-nmos M22 0.42 0.15 RST_N VSS slave_stack        ;# W 0.42 L 0.15
 pmos M23 0.42 0.15 Q VDD QN                     ;# W 0.42 L 0.15
 nmos M24 0.42 0.15 Q VSS QN                     ;# W 0.42 L 0.15
 row_end VSS
@@ -544,7 +544,8 @@ save rcc_ring
 load rcc_tc -force
 set x 0
 # The shadow flip-flop sits over the reference latch's output, since REF comes from a minimum inverter.
-foreach inst {dff1 inv dff3 delay xor dff2 dff4} cell {rcc_dff rcc_inv rcc_dff rcc_delay rcc_xor2 rcc_dff rcc_dff} {
+# The other two clocked flip-flops follow it, which keeps CLK_RING and FINISH_N short.
+foreach inst {dff1 inv dff3 dff4 dff2 delay xor} cell {rcc_dff rcc_inv rcc_dff rcc_dff rcc_dff rcc_delay rcc_xor2} {
     box ${x}um 0um ${x}um 0um
     getcell $cell child 0 0
     set tc_x($inst) $x
@@ -555,8 +556,10 @@ save rcc_tc
 
 # REFERENCE
 row_begin rcc_ref 1.0 1.0 {PH RST_N TOP CR BOT0 BOT1 BOT2 TRIM0 TRIM1 TRIM2 X Y SO expired expired_n set_stack
-    clear_stack hold_stack hold_keep armed_n armed arm_keep arm_stack REF VSS} {PH RST_N TRIM0 TRIM1 TRIM2}
+    clear_stack hold_stack hold_keep armed_n armed arm_keep arm_stack REF VSS} {PH TRIM0 TRIM1 TRIM2}
 set row(topnet) VDD
+set ref_reset_x 28.4
+reach RST_N $ref_reset_x
 reach REF [expr {$tc_x(dff3) + [dict get $pins(rcc_dff) CLK]}]
 pmos MSW 1 0.15 PH VDD TOP                      ;# W 1 L 0.15
 nmos MT0 0.42 0.15 TRIM0 VSS BOT0               ;# W 0.42 L 0.15
@@ -707,7 +710,8 @@ tap_strip $ga $gb [expr {$ga + 0.5}] $gd
 tap_strip [expr {$gc - 0.5}] $gb $gc $gd
 
 # channel between the ring and the comparator
-set ch1 {RING_EN FINISH_N CLK_RING VDD TC_RST_N q1 shadow_n shadow shadow_late main mismatch FINISH}
+# CLK_RING runs last, with two spare tracks between it and the quiet VDD bus, to keep its coupling low.
+set ch1 {RING_EN FINISH_N spare TC_RST_N q1 shadow_n shadow shadow_late main mismatch FINISH VDD spare spare CLK_RING}
 set k 0
 foreach net $ch1 {
     set by($net) [expr {$gd + 0.8 + 0.8*$k}]
@@ -718,7 +722,7 @@ place rcc_tc $x0 $y2
 set h2 $cellinfo(rcc_dff,height)
 
 # channel between the comparator and the reference
-set ch2 {PH REF reset_ref TRIM0 TRIM1 TRIM2}
+set ch2 {PH REF TRIM0 TRIM1 TRIM2}
 set k 0
 foreach net $ch2 {
     set by($net) [expr {$y2 + $h2 + 0.8 + 0.8*$k}]
@@ -748,7 +752,7 @@ foreach {inst net pin} {
     set offset [dict get $pins($tc_cell($inst)) $pin]
     lappend drops [list $net [expr {$x0 + $tc_x($inst) + $offset}] $y2 $tc_cell($inst) $pin]
 }
-foreach {net pin offset} {PH PH 3.0 reset_ref RST_N 5.0 TRIM0 TRIM0 6.0 TRIM1 TRIM1 7.0 TRIM2 TRIM2 8.0} {
+foreach {net pin offset} {PH PH 3.0 TRIM0 TRIM0 6.0 TRIM1 TRIM1 7.0 TRIM2 TRIM2 8.0} {
     lappend drops [list $net [expr {$x0 + $offset}] $y3 rcc_ref $pin]
 }
 lappend drops [list REF [expr {$x0 + $tc_x(dff3) + [dict get $pins(rcc_dff) CLK]}] $y3 rcc_ref REF]
@@ -758,11 +762,10 @@ foreach d $drops {
     lappend busx($net) $x
 }
 
-# the reference's reset joins the comparator's across the comparator row
-set x [expr {$x0 + 2.2}]
-drop $x $by(TC_RST_N) $by(reset_ref)
+# the reference's reset comes straight up across the comparator row, between two pins of dff1
+set x [expr {$x0 + $ref_reset_x}]
+drop $x $by(TC_RST_N) [expr {$y3 + [track_y rcc_ref RST_N]}]
 lappend busx(TC_RST_N) $x
-lappend busx(reset_ref) $x
 
 # supplies
 set vss_x [expr {$x0 + 0.6}]
@@ -779,6 +782,7 @@ lappend busx(VDD) $x
 
 # buses, with the core's pins at their left ends
 foreach net [concat $ch1 $ch2] {
+    if {$net eq "spare"} { continue }
     set xs $busx($net)
     if {$net in {RING_EN CLK_RING TC_RST_N FINISH TRIM0 TRIM1 TRIM2}} {
         lappend xs 0.5
