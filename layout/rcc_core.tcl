@@ -325,7 +325,7 @@ row_end VSS
 
 # LEVEL SHIFTER
 # The input pair stands first, and its tracks start at the cell's edge next to the ring's taps.
-row_begin rcc_ls 0.84 2.0 {INB INA OB O G1 G2 RA RB Q QB SQ SQB OUT} {OUT}
+row_begin rcc_ls 0.84 2.0 {INB INA OB O G1 G2 RA RB Q QB SQ SQB OUT}
 set row(topnet) VDD
 reach INA 2.0
 reach INB 2.0
@@ -351,6 +351,7 @@ nmos MLN3 0.42 0.15 O SQB QB                    ;# W 0.42 L 0.15
 nmos MLN4 0.42 0.15 Q VSS SQB                   ;# W 0.42 L 0.15
 pmos MP4 2 0.15 QB VDD OUT                      ;# W 2 L 0.15
 nmos MN4 1 0.15 QB VSS OUT                      ;# W 1 L 0.15
+reach OUT [expr {$row(x) - 1.0}]
 row_end VSS
 
 # RING
@@ -543,11 +544,23 @@ save rcc_ring
 # COMPARATOR ROW
 load rcc_tc -force
 set x 0
-# The shadow flip-flop sits over the reference latch's output, since REF comes from a minimum inverter.
-# The other two clocked flip-flops follow it, which keeps CLK_RING and FINISH_N short.
-foreach inst {dff1 inv dff3 dff4 dff2 delay xor} cell {rcc_dff rcc_inv rcc_dff rcc_dff rcc_dff rcc_delay rcc_xor2} {
+# The shadow flip-flop stands first, over the reference's output inverter, since REF comes from a
+# minimum inverter. dff1 is mirrored so that its clock pin faces the other two clocked flip-flops,
+# which keeps CLK_RING short.
+foreach inst {dff3 inv dff1 dff4 dff2 delay xor} cell {rcc_dff rcc_inv rcc_dff rcc_dff rcc_dff rcc_delay rcc_xor2} \
+        mirror {0 0 1 0 0 0 0} {
     box ${x}um 0um ${x}um 0um
     getcell $cell child 0 0
+    set tc_mirror($inst) $mirror
+
+    # A mirrored cell's VSS stack lands beside the next cell's, so the two are joined on m3 and m4.
+    if {$mirror} {
+        sideways
+        set xe [expr {$x + $cellinfo($cell,width)}]
+        rect m3 [expr {$xe - 0.55}] 0 [expr {$xe + 0.55}] 0.5
+        rect m4 [expr {$xe - 0.55}] 0 [expr {$xe + 0.55}] 0.5
+    }
+
     set tc_x($inst) $x
     set tc_cell($inst) $cell
     set x [expr {$x + $cellinfo($cell,width) - 0.3}]
@@ -556,12 +569,17 @@ save rcc_tc
 
 # REFERENCE
 row_begin rcc_ref 1.0 1.0 {PH RST_N TOP CR BOT0 BOT1 BOT2 TRIM0 TRIM1 TRIM2 X Y SO expired expired_n set_stack
-    clear_stack hold_stack hold_keep armed_n armed arm_keep arm_stack REF VSS} {PH TRIM0 TRIM1 TRIM2}
+    clear_stack hold_stack hold_keep armed_n armed arm_keep arm_stack REF VSS} {TRIM0 TRIM1 TRIM2}
 set row(topnet) VDD
 set ref_reset_x 28.4
 reach RST_N $ref_reset_x
 reach REF [expr {$tc_x(dff3) + [dict get $pins(rcc_dff) CLK]}]
-pmos MSW 1 0.15 PH VDD TOP                      ;# W 1 L 0.15
+
+# output inverter, under the shadow flip-flop's clock pin
+pmos MO1 0.42 0.15 expired_n VDD REF            ;# W 0.42 L 0.15
+nmos MO2 0.42 0.15 expired_n VSS REF            ;# W 0.42 L 0.15
+
+# trim switches and Schmitt feedback
 nmos MT0 0.42 0.15 TRIM0 VSS BOT0               ;# W 0.42 L 0.15
 nmos MT1 0.42 0.15 TRIM1 VSS BOT1               ;# W 0.42 L 0.15
 nmos MT2 0.42 0.15 TRIM2 VSS BOT2               ;# W 0.42 L 0.15
@@ -589,15 +607,14 @@ nmos MA5 0.42 0.15 PH VSS arm_stack             ;# W 0.42 L 0.15
 nmos MA6 0.42 0.15 armed VSS arm_stack          ;# W 0.42 L 0.15
 pmos MA7 0.42 0.15 armed_n VDD armed            ;# W 0.42 L 0.15
 nmos MA8 0.42 0.15 armed_n VSS armed            ;# W 0.42 L 0.15
-pmos MO1 0.42 0.15 expired_n VDD REF            ;# W 0.42 L 0.15
-nmos MO2 0.42 0.15 expired_n VSS REF            ;# W 0.42 L 0.15
 
-# timing node devices, next to the capacitor
+# timing node devices and the switch onto TOP, next to the capacitor and resistor
 pmos MP2 0.42 0.5 CR Y SO                       ;# W 0.42 L 0.5
 nmos MN2 0.42 0.5 CR X SO                       ;# W 0.42 L 0.5
 pmos MP1 0.42 0.5 CR VDD Y                      ;# W 0.42 L 0.5
 nmos MN1 0.42 2 CR VSS X                        ;# W 0.42 L 2
 nmos MRST 1 0.15 PH VSS CR                      ;# W 1 L 0.15
+pmos MSW 1 0.15 PH VDD TOP                      ;# W 1 L 0.15
 set railx [expr {$row(x) + 0.5}]
 
 # timing capacitor, common centroid about its middle unit
@@ -750,9 +767,10 @@ foreach {inst net pin} {
     dff4 mismatch D  dff4 CLK_RING CLK  dff4 TC_RST_N RST_N  dff4 FINISH Q  dff4 FINISH_N QN
 } {
     set offset [dict get $pins($tc_cell($inst)) $pin]
+    if {$tc_mirror($inst)} { set offset [expr {0.3 + $cellinfo($tc_cell($inst),width) - $offset}] }
     lappend drops [list $net [expr {$x0 + $tc_x($inst) + $offset}] $y2 $tc_cell($inst) $pin]
 }
-foreach {net pin offset} {PH PH 3.0 TRIM0 TRIM0 6.0 TRIM1 TRIM1 7.0 TRIM2 TRIM2 8.0} {
+foreach {net pin offset} {PH PH 50.0 TRIM0 TRIM0 6.0 TRIM1 TRIM1 7.0 TRIM2 TRIM2 8.0} {
     lappend drops [list $net [expr {$x0 + $offset}] $y3 rcc_ref $pin]
 }
 lappend drops [list REF [expr {$x0 + $tc_x(dff3) + [dict get $pins(rcc_dff) CLK]}] $y3 rcc_ref REF]
@@ -781,10 +799,14 @@ drop $x $by(VDD) [expr {$y1 + $cellinfo(rcc_ls,VDD)}]
 lappend busx(VDD) $x
 
 # buses, with the core's pins at their left ends
+# CLK_RING's pin stands where the level shifter drives its bus, so the bus runs only under its flip-flops.
 foreach net [concat $ch1 $ch2] {
     if {$net eq "spare"} { continue }
     set xs $busx($net)
-    if {$net in {RING_EN CLK_RING TC_RST_N FINISH TRIM0 TRIM1 TRIM2}} {
+    if {$net eq "CLK_RING"} {
+        set xp [tcl::mathfunc::min {*}$xs]
+        pin $net metal3 [expr {$xp - 0.25}] [expr {$by($net) - 0.2}] [expr {$xp + 0.5}] [expr {$by($net) + 0.2}]
+    } elseif {$net in {RING_EN TC_RST_N FINISH TRIM0 TRIM1 TRIM2}} {
         lappend xs 0.5
         pin $net metal3 0.25 [expr {$by($net) - 0.2}] 1.0 [expr {$by($net) + 0.2}]
     }
