@@ -546,9 +546,9 @@ load rcc_tc -force
 set x 0
 # The shadow flip-flop stands first, over the reference's output inverter, since REF comes from a
 # minimum inverter. dff1 is mirrored so that its clock pin faces the other two clocked flip-flops,
-# which keeps CLK_RING short.
+# which keeps CLK_RING short, and dff4 so that FINISH_N and FINISH leave from its edge nearer the ring.
 foreach inst {dff3 inv dff1 dff4 dff2 delay xor} cell {rcc_dff rcc_inv rcc_dff rcc_dff rcc_dff rcc_delay rcc_xor2} \
-        mirror {0 0 1 0 0 0 0} {
+        mirror {0 0 1 1 0 0 0} {
     box ${x}um 0um ${x}um 0um
     getcell $cell child 0 0
     set tc_mirror($inst) $mirror
