@@ -233,7 +233,8 @@ proc row_end {vss {railx {}}} {
 
 # FLIP-FLOP
 # Drawn once and placed four times in the comparator row. Each cell's pins are reached from the level
-# above at these distances from its left edge, inside the spans of their own tracks.
+# above at these distances from its left edge (its right edge where it is mirrored), inside the spans
+# of their own tracks.
 set pins(rcc_dff) {D 4.6 CLK 9.1 RST_N 25.2 Q 31.5 QN 36.4}
 set pins(rcc_inv) {A 3.2 Y 4.2}
 set pins(rcc_xor2) {A 4.5 B 8.0 Y 14.0}
@@ -251,6 +252,8 @@ set tc_pmax 0.84
 row_begin rcc_dff $tc_nmax $tc_pmax $dff_tracks
 set row(topnet) VDD
 reach_pins rcc_dff
+
+# clocked devices side by side
 nmos M3 0.42 0.15 clk_n D master_in             ;# W 0.42 L 0.15
 pmos M10 0.42 0.15 clk_n master_keep_p master_in ;# W 0.42 L 0.15
 pmos M4 0.42 0.15 CLK master_in D               ;# W 0.42 L 0.15
@@ -261,6 +264,8 @@ nmos M13 0.42 0.15 CLK slave_in master          ;# W 0.42 L 0.15
 pmos M19 0.42 0.15 CLK slave_keep_p slave_in    ;# W 0.42 L 0.15
 pmos M14 0.42 0.15 clk_n master slave_in        ;# W 0.42 L 0.15
 nmos M20 0.42 0.15 clk_n slave_keep_n slave_in  ;# W 0.42 L 0.15
+
+# keepers, reset and outputs
 nmos M12 0.42 0.15 master VSS master_keep_n     ;# W 0.42 L 0.15
 pmos M9 0.42 0.15 master VDD master_keep_p      ;# W 0.42 L 0.15
 pmos M5 0.42 0.15 master_in VDD master          ;# W 0.42 L 0.15
@@ -780,7 +785,7 @@ foreach d $drops {
     lappend busx($net) $x
 }
 
-# the reference's reset comes straight up across the comparator row, between two pins of dff1
+# the reference's reset comes straight up across the comparator row, between two pins of dff3
 set x [expr {$x0 + $ref_reset_x}]
 drop $x $by(TC_RST_N) [expr {$y3 + [track_y rcc_ref RST_N]}]
 lappend busx(TC_RST_N) $x

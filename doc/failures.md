@@ -246,3 +246,32 @@ and `signoff sim signoff/core.toml core`.
   Schmitt trigger's CR devices sit next to the capacitor, which gives 29.6 fF.
 - The core bench's first window (40 ns) held too few clk_ring rises for its measure at the extracted
   core's speed. Fix: 150 ns, measuring six periods from the third rise.
+
+## Core layout, lighter wiring
+
+These come from `make layout`, `signoff extract signoff/core.toml rcc_core` (wiring per net is the sum
+of the C lines of build/extracted/rcc_core.spice) and `signoff run signoff/core.toml`.
+
+- LVS failed after PH moved to the top of the channel between the comparator and the reference. The
+  extraction reported 109 nets against 110, with PH's devices on TC_RST_N. The D drop of dff1 (x 8.6 um)
+  and the reference's reset drop (x 9.0 um) now crossed the same part of the channel, and their m4
+  merged into one shape, so Magic's DRC saw nothing. Fix: PH stays at the bottom of that channel, and
+  the reference's reset no longer has a channel bus. TC_RST_N comes straight up from its own bus onto
+  the reference's RST_N track, between two pins of the shadow flip-flop.
+- The first mirrored flip-flop gave two Magic DRC errors (met3.2, met4.2) at its edge. Its VSS via stack
+  now stood 0.1 um from the next cell's. Fix: a mirrored cell's stack is joined to its neighbour's by an
+  m3 and m4 strip.
+- Spreading the ring's tracks from 0.8 to 1.2 um pitch hardly helped (N1 3.42 to 3.31 fF, TAPB 7.03 to
+  6.92 fF) and its tap jog gave two m3 spacing errors, so we dropped it. An extraction of the ring alone
+  gives 2.1 to 2.6 fF per stage node, and 1.0 to 1.3 fF once the m2 is erased, so the drain columns
+  across the track channel carry about half of it, not the coupling between tracks. Not fixed: reaching
+  1.5 fF per node needs a stage drawn without the channel between nfet and pfet.
+- A 0.3 um CR strip over the MIM array (29.4 to 29.1 fF) and 0.3 um channel buses (CLK_RING 41.0 to 40.8
+  fF) gave almost nothing and were dropped. The reference extracted alone gives CR 18.4 fF, and 10.7 fF
+  with its m4 erased, so the strip's length along the eleven units matters, not its width. Not fixed:
+  reaching 10 fF on CR needs a shorter array, such as two rows. Splitting the O and OB tracks of the
+  level shifter gave O 11.1 and OB 9.9 fF (from 11.8 and 11.0), an unequal pair, and was dropped.
+- Not fixed: the flip-flop extracted alone carries 8.6 fF on CLK and 9.1 fF on clk_n, even with the six
+  clocked devices now side by side. With its m2 erased CLK drops to 0.9 fF, so the gate columns that
+  cross its 15-track channel carry nearly all of it. Three of them take 26 fF of CLK_RING, and REF (one
+  of them) stays at 19.8 fF. Reaching 20 fF on CLK_RING needs a narrower or two-row flip-flop.
