@@ -233,8 +233,9 @@ proc row_end {vss {railx {}}} {
 
 # FLIP-FLOP
 # Drawn once and placed four times in the comparator row. Each cell's pins are reached from the level
-# above at these distances from its left edge, inside the spans of their own tracks.
-set pins(rcc_dff) {D 6.8 CLK 12.0 RST_N 20.0 Q 30.0 QN 36.4}
+# above at these distances from its left edge (its right edge where it is mirrored), inside the spans
+# of their own tracks.
+set pins(rcc_dff) {D 4.6 CLK 9.1 RST_N 25.2 Q 31.5 QN 36.4}
 set pins(rcc_inv) {A 3.2 Y 4.2}
 set pins(rcc_xor2) {A 4.5 B 8.0 Y 14.0}
 set pins(rcc_delay) {A 2.5 Y 4.5}
@@ -251,28 +252,32 @@ set tc_pmax 0.84
 row_begin rcc_dff $tc_nmax $tc_pmax $dff_tracks
 set row(topnet) VDD
 reach_pins rcc_dff
+
+# clocked devices side by side
+nmos M3 0.42 0.15 clk_n D master_in             ;# W 0.42 L 0.15
+pmos M10 0.42 0.15 clk_n master_keep_p master_in ;# W 0.42 L 0.15
+pmos M4 0.42 0.15 CLK master_in D               ;# W 0.42 L 0.15
+nmos M11 0.42 0.15 CLK master_keep_n master_in  ;# W 0.42 L 0.15
 pmos M1 0.42 0.15 CLK VDD clk_n                 ;# W 0.42 L 0.15
 nmos M2 0.42 0.15 CLK VSS clk_n                 ;# W 0.42 L 0.15
-pmos M4 0.42 0.15 CLK master_in D               ;# W 0.42 L 0.15
-nmos M3 0.42 0.15 clk_n D master_in             ;# W 0.42 L 0.15
+nmos M13 0.42 0.15 CLK slave_in master          ;# W 0.42 L 0.15
+pmos M19 0.42 0.15 CLK slave_keep_p slave_in    ;# W 0.42 L 0.15
+pmos M14 0.42 0.15 clk_n master slave_in        ;# W 0.42 L 0.15
+nmos M20 0.42 0.15 clk_n slave_keep_n slave_in  ;# W 0.42 L 0.15
+
+# keepers, reset and outputs
+nmos M12 0.42 0.15 master VSS master_keep_n     ;# W 0.42 L 0.15
+pmos M9 0.42 0.15 master VDD master_keep_p      ;# W 0.42 L 0.15
 pmos M5 0.42 0.15 master_in VDD master          ;# W 0.42 L 0.15
-pmos M6 0.42 0.15 RST_N VDD master              ;# W 0.42 L 0.15
 nmos M7 0.42 0.15 master_in master_stack master ;# W 0.42 L 0.15
 nmos M8 0.42 0.15 RST_N VSS master_stack        ;# W 0.42 L 0.15
-pmos M9 0.42 0.15 master VDD master_keep_p      ;# W 0.42 L 0.15
-pmos M10 0.42 0.15 clk_n master_keep_p master_in ;# W 0.42 L 0.15
-nmos M11 0.42 0.15 CLK master_keep_n master_in  ;# W 0.42 L 0.15
-nmos M12 0.42 0.15 master VSS master_keep_n     ;# W 0.42 L 0.15
-pmos M14 0.42 0.15 clk_n master slave_in        ;# W 0.42 L 0.15
-nmos M13 0.42 0.15 CLK slave_in master          ;# W 0.42 L 0.15
+pmos M6 0.42 0.15 RST_N VDD master              ;# W 0.42 L 0.15
+pmos M18 0.42 0.15 RST_N VDD slave_keep_p       ;# W 0.42 L 0.15
+nmos M22 0.42 0.15 RST_N VSS slave_stack        ;# W 0.42 L 0.15
+nmos M21 0.42 0.15 Q slave_stack slave_keep_n   ;# W 0.42 L 0.15
+pmos M17 0.42 0.15 Q VDD slave_keep_p           ;# W 0.42 L 0.15
 pmos M15 0.42 0.15 slave_in VDD Q               ;# W 0.42 L 0.15
 nmos M16 0.42 0.15 slave_in VSS Q               ;# W 0.42 L 0.15
-pmos M17 0.42 0.15 Q VDD slave_keep_p           ;# W 0.42 L 0.15
-pmos M18 0.42 0.15 RST_N VDD slave_keep_p       ;# W 0.42 L 0.15
-pmos M19 0.42 0.15 CLK slave_keep_p slave_in    ;# W 0.42 L 0.15
-nmos M20 0.42 0.15 clk_n slave_keep_n slave_in  ;# W 0.42 L 0.15
-nmos M21 0.42 0.15 Q slave_stack slave_keep_n   ;# W 0.42 L 0.15
-nmos M22 0.42 0.15 RST_N VSS slave_stack        ;# W 0.42 L 0.15
 pmos M23 0.42 0.15 Q VDD QN                     ;# W 0.42 L 0.15
 nmos M24 0.42 0.15 Q VSS QN                     ;# W 0.42 L 0.15
 row_end VSS
@@ -325,7 +330,7 @@ row_end VSS
 
 # LEVEL SHIFTER
 # The input pair stands first, and its tracks start at the cell's edge next to the ring's taps.
-row_begin rcc_ls 0.84 2.0 {INB INA OB O G1 G2 RA RB Q QB SQ SQB OUT} {OUT}
+row_begin rcc_ls 0.84 2.0 {INB INA OB O G1 G2 RA RB Q QB SQ SQB OUT}
 set row(topnet) VDD
 reach INA 2.0
 reach INB 2.0
@@ -351,6 +356,7 @@ nmos MLN3 0.42 0.15 O SQB QB                    ;# W 0.42 L 0.15
 nmos MLN4 0.42 0.15 Q VSS SQB                   ;# W 0.42 L 0.15
 pmos MP4 2 0.15 QB VDD OUT                      ;# W 2 L 0.15
 nmos MN4 1 0.15 QB VSS OUT                      ;# W 1 L 0.15
+reach OUT [expr {$row(x) - 1.0}]
 row_end VSS
 
 # RING
@@ -543,10 +549,23 @@ save rcc_ring
 # COMPARATOR ROW
 load rcc_tc -force
 set x 0
-# The shadow flip-flop sits over the reference latch's output, since REF comes from a minimum inverter.
-foreach inst {dff1 inv dff3 delay xor dff2 dff4} cell {rcc_dff rcc_inv rcc_dff rcc_delay rcc_xor2 rcc_dff rcc_dff} {
+# The shadow flip-flop stands first, over the reference's output inverter, since REF comes from a
+# minimum inverter. dff1 is mirrored so that its clock pin faces the other two clocked flip-flops,
+# which keeps CLK_RING short, and dff4 so that FINISH_N and FINISH leave from its edge nearer the ring.
+foreach inst {dff3 inv dff1 dff4 dff2 delay xor} cell {rcc_dff rcc_inv rcc_dff rcc_dff rcc_dff rcc_delay rcc_xor2} \
+        mirror {0 0 1 1 0 0 0} {
     box ${x}um 0um ${x}um 0um
     getcell $cell child 0 0
+    set tc_mirror($inst) $mirror
+
+    # A mirrored cell's VSS stack lands beside the next cell's, so the two are joined on m3 and m4.
+    if {$mirror} {
+        sideways
+        set xe [expr {$x + $cellinfo($cell,width)}]
+        rect m3 [expr {$xe - 0.55}] 0 [expr {$xe + 0.55}] 0.5
+        rect m4 [expr {$xe - 0.55}] 0 [expr {$xe + 0.55}] 0.5
+    }
+
     set tc_x($inst) $x
     set tc_cell($inst) $cell
     set x [expr {$x + $cellinfo($cell,width) - 0.3}]
@@ -555,10 +574,17 @@ save rcc_tc
 
 # REFERENCE
 row_begin rcc_ref 1.0 1.0 {PH RST_N TOP CR BOT0 BOT1 BOT2 TRIM0 TRIM1 TRIM2 X Y SO expired expired_n set_stack
-    clear_stack hold_stack hold_keep armed_n armed arm_keep arm_stack REF VSS} {PH RST_N TRIM0 TRIM1 TRIM2}
+    clear_stack hold_stack hold_keep armed_n armed arm_keep arm_stack REF VSS} {TRIM0 TRIM1 TRIM2}
 set row(topnet) VDD
+set ref_reset_x 28.4
+reach RST_N $ref_reset_x
 reach REF [expr {$tc_x(dff3) + [dict get $pins(rcc_dff) CLK]}]
-pmos MSW 1 0.15 PH VDD TOP                      ;# W 1 L 0.15
+
+# output inverter, under the shadow flip-flop's clock pin
+pmos MO1 0.42 0.15 expired_n VDD REF            ;# W 0.42 L 0.15
+nmos MO2 0.42 0.15 expired_n VSS REF            ;# W 0.42 L 0.15
+
+# trim switches and Schmitt feedback
 nmos MT0 0.42 0.15 TRIM0 VSS BOT0               ;# W 0.42 L 0.15
 nmos MT1 0.42 0.15 TRIM1 VSS BOT1               ;# W 0.42 L 0.15
 nmos MT2 0.42 0.15 TRIM2 VSS BOT2               ;# W 0.42 L 0.15
@@ -586,15 +612,14 @@ nmos MA5 0.42 0.15 PH VSS arm_stack             ;# W 0.42 L 0.15
 nmos MA6 0.42 0.15 armed VSS arm_stack          ;# W 0.42 L 0.15
 pmos MA7 0.42 0.15 armed_n VDD armed            ;# W 0.42 L 0.15
 nmos MA8 0.42 0.15 armed_n VSS armed            ;# W 0.42 L 0.15
-pmos MO1 0.42 0.15 expired_n VDD REF            ;# W 0.42 L 0.15
-nmos MO2 0.42 0.15 expired_n VSS REF            ;# W 0.42 L 0.15
 
-# timing node devices, next to the capacitor
+# timing node devices and the switch onto TOP, next to the capacitor and resistor
 pmos MP2 0.42 0.5 CR Y SO                       ;# W 0.42 L 0.5
 nmos MN2 0.42 0.5 CR X SO                       ;# W 0.42 L 0.5
 pmos MP1 0.42 0.5 CR VDD Y                      ;# W 0.42 L 0.5
 nmos MN1 0.42 2 CR VSS X                        ;# W 0.42 L 2
 nmos MRST 1 0.15 PH VSS CR                      ;# W 1 L 0.15
+pmos MSW 1 0.15 PH VDD TOP                      ;# W 1 L 0.15
 set railx [expr {$row(x) + 0.5}]
 
 # timing capacitor, common centroid about its middle unit
@@ -707,7 +732,8 @@ tap_strip $ga $gb [expr {$ga + 0.5}] $gd
 tap_strip [expr {$gc - 0.5}] $gb $gc $gd
 
 # channel between the ring and the comparator
-set ch1 {RING_EN FINISH_N CLK_RING VDD TC_RST_N q1 shadow_n shadow shadow_late main mismatch FINISH}
+# CLK_RING runs last, with two spare tracks between it and the quiet VDD bus, to keep its coupling low.
+set ch1 {RING_EN FINISH_N spare TC_RST_N q1 shadow_n shadow shadow_late main mismatch FINISH VDD spare spare CLK_RING}
 set k 0
 foreach net $ch1 {
     set by($net) [expr {$gd + 0.8 + 0.8*$k}]
@@ -718,7 +744,7 @@ place rcc_tc $x0 $y2
 set h2 $cellinfo(rcc_dff,height)
 
 # channel between the comparator and the reference
-set ch2 {PH REF reset_ref TRIM0 TRIM1 TRIM2}
+set ch2 {PH REF TRIM0 TRIM1 TRIM2}
 set k 0
 foreach net $ch2 {
     set by($net) [expr {$y2 + $h2 + 0.8 + 0.8*$k}]
@@ -746,9 +772,10 @@ foreach {inst net pin} {
     dff4 mismatch D  dff4 CLK_RING CLK  dff4 TC_RST_N RST_N  dff4 FINISH Q  dff4 FINISH_N QN
 } {
     set offset [dict get $pins($tc_cell($inst)) $pin]
+    if {$tc_mirror($inst)} { set offset [expr {0.3 + $cellinfo($tc_cell($inst),width) - $offset}] }
     lappend drops [list $net [expr {$x0 + $tc_x($inst) + $offset}] $y2 $tc_cell($inst) $pin]
 }
-foreach {net pin offset} {PH PH 3.0 reset_ref RST_N 5.0 TRIM0 TRIM0 6.0 TRIM1 TRIM1 7.0 TRIM2 TRIM2 8.0} {
+foreach {net pin offset} {PH PH 50.0 TRIM0 TRIM0 6.0 TRIM1 TRIM1 7.0 TRIM2 TRIM2 8.0} {
     lappend drops [list $net [expr {$x0 + $offset}] $y3 rcc_ref $pin]
 }
 lappend drops [list REF [expr {$x0 + $tc_x(dff3) + [dict get $pins(rcc_dff) CLK]}] $y3 rcc_ref REF]
@@ -758,11 +785,10 @@ foreach d $drops {
     lappend busx($net) $x
 }
 
-# the reference's reset joins the comparator's across the comparator row
-set x [expr {$x0 + 2.2}]
-drop $x $by(TC_RST_N) $by(reset_ref)
+# the reference's reset comes straight up across the comparator row, between two pins of dff3
+set x [expr {$x0 + $ref_reset_x}]
+drop $x $by(TC_RST_N) [expr {$y3 + [track_y rcc_ref RST_N]}]
 lappend busx(TC_RST_N) $x
-lappend busx(reset_ref) $x
 
 # supplies
 set vss_x [expr {$x0 + 0.6}]
@@ -778,9 +804,14 @@ drop $x $by(VDD) [expr {$y1 + $cellinfo(rcc_ls,VDD)}]
 lappend busx(VDD) $x
 
 # buses, with the core's pins at their left ends
+# CLK_RING's pin stands where the level shifter drives its bus, so the bus runs only under its flip-flops.
 foreach net [concat $ch1 $ch2] {
+    if {$net eq "spare"} { continue }
     set xs $busx($net)
-    if {$net in {RING_EN CLK_RING TC_RST_N FINISH TRIM0 TRIM1 TRIM2}} {
+    if {$net eq "CLK_RING"} {
+        set xp [tcl::mathfunc::min {*}$xs]
+        pin $net metal3 [expr {$xp - 0.25}] [expr {$by($net) - 0.2}] [expr {$xp + 0.5}] [expr {$by($net) + 0.2}]
+    } elseif {$net in {RING_EN TC_RST_N FINISH TRIM0 TRIM1 TRIM2}} {
         lappend xs 0.5
         pin $net metal3 0.25 [expr {$by($net) - 0.2}] 1.0 [expr {$by($net) + 0.2}]
     }
