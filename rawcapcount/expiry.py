@@ -70,7 +70,9 @@ def run_figures(path, vdd):
     index, release = finish_index(time, measure.column(waves, "v(clk_ring)"), measure.column(waves, "v(tc_rst_n)"),
                                   measure.column(waves, "v(finish)"), vdd)
     ref = pulse_peaks(time, measure.column(waves, "v(xcore.ref)"), vdd, release)
-    shadow = pulse_peaks(time, measure.column(waves, "v(xcore.xtc.shadow)"), vdd, release)
+    # The extracted core names the inner net xtc_shadow, the schematic xtc.shadow
+    name = "v(xcore.xtc_shadow)" if "v(xcore.xtc_shadow)" in waves else "v(xcore.xtc.shadow)"
+    shadow = pulse_peaks(time, measure.column(waves, name), vdd, release)
     if not ref or not shadow:
         raise MeasureError(f"{path}: a finish with no pulse on REF or the shadow")
     return start, index, min(ref), min(shadow)

@@ -66,20 +66,24 @@ planted fault reran the ring at every corner in 223 s.
 ## Tools
 
 The project needs, on PATH: ngspice 45 with d_cosim and Icarus's ivlng, xschem, Icarus Verilog, Yosys,
-Python 3 with numpy and pytest, and the kit under `PDK_ROOT` (sky130A). It also needs `signoff`, the
-project's sign-off command, which judges every bench figure against the specification's limits. Only a
-run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is
-on the pending list.
+OpenSTA (`sta`), Magic, Netgen, KLayout, Python 3 with numpy and pytest, and the kit under `PDK_ROOT`
+(sky130A). It also needs `signoff`, the project's sign-off command, which judges every bench figure
+against the specification's limits and runs DRC, LVS and extraction of the drawn core. Only a run whose
+last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
+pending list.
 
 On a fresh machine:
 
 ```
 make convert    # the typical 11.3 pF and 22 pF conversions, with their figures
-make test       # what CI runs: the build, pytest, then signoff run on signoff/rawcapcount.toml
+make test       # what CI runs: the build, pytest, then signoff run on both configurations
+make conv100    # 100 pF from 0 V at 8 MHz at the five corners, recorded in doc/conv100.md
+make crossings  # block benches at the process skews and range ends, recorded in doc/crossings.md
 ```
 
 `make` alone builds the leaf netlists (build/xschem), the logic for d_cosim and the Yosys netlists
-(build/logic). `make plots` redraws the datasheet's PNG plots in doc/ from the last `make test`.
+(build/logic), and draws the core with Magic (build/layout/rcc_core.gds, never committed).
+`make layout-png` redraws doc/rcc_core_layout.png, and `make plots` the datasheet's plots.
 
 ## Layout of the repository
 
@@ -88,8 +92,9 @@ make test       # what CI runs: the build, pytest, then signoff run on signoff/r
 | xschem/ | leaf cells as xschem schematics |
 | spice/ | the levels rcc_tc, rcc_core and rawcapcount as SPICE subcircuits |
 | rtl/ | rcc_seq, rcc_counter and rcc_digital in SystemVerilog |
-| benches/ | ngspice decks of the convert and ring benches |
-| rawcapcount/ | measurement code and the command benches (mismatch, energy, clk-domain estimate) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| benches/ | ngspice decks: convert, conv100, ring, ref, expiry and core |
+| rawcapcount/ | measurement code, the command benches (mismatch, energy), the clk-domain estimate through OpenSTA, and run records |
+| layout/ | the Magic Tcl script that draws rcc_core, and the script for its PNG |
+| signoff/ | the two configurations (the whole IP, the drawn core), the locked limits and the pending list |
 | tests/ | pytest, test cases and planted faults |
 | doc/ | datasheet, design review, design failures and plots |

@@ -1,0 +1,52 @@
+# Crossings
+
+The five locked corners pair the passives with the transistors and leave out the process skews. We run
+each block's shortest bench once more, outside CI, at every crossing that the specification's ranges
+allow: process ss, ff, sf and fs, 0 and 70 C, 1.62 and 1.98 V, with R and C both low or both high.
+`make crossings` writes these corners into build/crossings/crossings.toml and runs the benches there
+with `signoff sim`.
+
+All runs below are from commit 8bf53a2. The ring and convert runs use the drawn and extracted core of
+that commit, whose comparator wiring was later made lighter (CLK_RING from 74.6 to 41.0 fF); the ring,
+its level shifter and the reference were not changed after it. The reference bench runs the rcc_ref
+schematic on its own.
+
+## Ring with its level shifter, held rail
+
+The ring bench holds VRING and runs each corner at 0 and 70 C (its rows set the temperature), so each
+pair of crossings that differ only in temperature gives the same two runs. R and C do not reach the ring.
+"Lowest rail" is the lowest held rail, of 1.6, 1.4, 1.2, 1.0, 0.9, 0.8, 0.7, 0.6 and 0.5 V, at which
+CLK_RING still swings fully.
+
+| process, supply | fmax (MHz), 0 / 70 C | lowest rail (V), 0 / 70 C | C_p at 1 V (fF), 0 / 70 C |
+|---|---|---|---|
+| ss, 1.62 V | 114.8 / 106.3 | 0.5 / 0.5 | 73.1 / 74.1 |
+| ss, 1.98 V | 171.2 / 152.9 | 0.5 / 0.5 | 73.4 / 74.4 |
+| ff, 1.62 V | 178.1 / 163.9 | 0.5 / 0.5 | 74.2 / 76.5 |
+| ff, 1.98 V | 252.3 / 224.9 | 0.5 / 0.5 | 74.5 / 76.8 |
+| sf, 1.62 V | 136.0 / 126.3 | 0.5 / 0.5 | 74.0 / 75.3 |
+| sf, 1.98 V | 200.5 / 179.1 | 0.5 / 0.5 | 74.3 / 75.5 |
+| fs, 1.62 V | 150.1 / 138.3 | **0.7** / 0.6 | 72.9 / 74.8 |
+| fs, 1.98 V | 216.9 / 193.4 | **0.6** / 0.5 | 73.2 / 75.1 |
+
+On the schematic (ring bench, the same corners, level shifter inputs at W = 0.84) the shifter toggled at
+0.5 V everywhere. The extracted shifter carries 8 to 12 fF of wiring on its inner nodes and 6 to 7 fF on
+the taps, and at fs, 0 C it stops below 0.7 V (1.62 V) and 0.6 V (1.98 V). The 100 mV margin below the
+lowest stop voltage at fs is then missed; this case is listed in signoff/pending.
+
+## Reference, t_R at the default trim
+
+| process, temperature | 1.62 V, low RC | 1.62 V, high RC | 1.98 V, low RC | 1.98 V, high RC |
+|---|---|---|---|---|
+| ss, 0 C | 25.4 | 44.6 | 25.7 | 50.4 |
+| ss, 70 C | 26.7 | 50.6 | 29.7 | 54.6 |
+| ff, 0 C | 24.2 | 46.8 | 27.9 | 52.0 |
+| ff, 70 C | 28.2 | 55.4 | 30.0 | 54.5 |
+| sf, 0 C | 23.2 | 41.2 | 24.9 | 47.7 |
+| sf, 70 C | 24.8 | 48.2 | 28.2 | 51.6 |
+| fs, 0 C | 26.0 | 49.4 | 29.4 | 54.9 |
+| fs, 70 C | 29.6 | 59.4 | 31.9 | 57.8 |
+
+t_R spans 23.2 to 59.4 ns, a ratio of 2.56. R and C set most of it (x1.76 between ss, 0 C, 1.62 V with low and with
+high R and C); process, temperature and supply add the rest, and the skews move it by less than 11%.
+In every run ref rose once, held through the hold phase and cleared in the next window.
