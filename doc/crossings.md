@@ -50,3 +50,32 @@ lowest stop voltage at fs is then missed; this case is listed in signoff/pending
 t_R spans 23.2 to 59.4 ns, a ratio of 2.56. R and C set most of it (x1.76 between ss, 0 C, 1.62 V with low and with
 high R and C); process, temperature and supply add the rest, and the skews move it by less than 11%.
 In every run ref rose once, held through the hold phase and cleared in the next window.
+
+## Whole conversions
+
+The convert bench (11.3 pF, then 22 pF, clk at 10 MHz, logic in d_cosim) at the two crossings where the
+level shifter and the reference are hardest pressed.
+
+| crossing | code, 11.3 pF | V_stop (V) | ready, finish edges | code, 22 pF | V_stop, 22 pF (V) |
+|---|---|---|---|---|---|
+| fs, 0 C, 1.62 V, high R and C | 123 | 0.738 | 1, 1 | 235 | 0.744 |
+| sf, 70 C, 1.98 V, low R and C | 131 | 0.811 | 1, 1 | 249 | 0.822 |
+
+Both conversions end with one finish edge and the counted code latched. At fs, 0 C, 1.62 V the stop
+voltage of 0.738 V lies only 38 mV above the 0.7 V rail where the extracted shifter stops, so the
+conversion completes, but with less than the 100 mV margin.
+
+## Time steps
+
+Each bench was run once with its largest time step halved. No figure that a row or a budget uses moved
+by more than 1% (V_stop by 2 mV); the ring's C_p at its two lowest rails moved by more, as the table says.
+
+| bench | run | figures at the step, at half the step |
+|---|---|---|
+| convert | tt, schematic with estimated wire loads, commit a4ce072 | code 187, 187; V_stop 0.8038, 0.8042 V; 22 pF code 361, 361 |
+| mismatch | slow, two samples, extracted core, commit 8bf53a2 | dv_cross 1.829 and 8.865 mV, 1.829 and 8.853 mV; nominal V_cross 0.85972, 0.85974 V |
+| energy | tt, schematic, before the core changes of this round | e_second_pj 119.79, 119.62 |
+| ring | tt and fast, schematic | fmax, every held-rail period and the VDD energy within 0.63%; C_p moved 2.1% at 0.5 V and 1.1% at 0.6 V |
+| ref | tt, schematic | t_R 39.252, 39.249 ns |
+
+The expiry, core and conv100 benches have not been run at half their step.
