@@ -131,17 +131,18 @@ Figures here are from the schematic unless they say otherwise; the datasheet giv
      - high
      - The convert and energy benches put 11.3 pF in total on SENSE behind 100 ohm (22 pF in total for
        the second conversion), and C_p was cut to 45 to 50 fF at 1 V.
-     - convert at the five corners: code 117 at slow_low_rc on the schematic (the corner with the
-       fewest cycles), and the code row on the extracted core in CI.
+     - convert at the five corners: code 117 at slow_low_rc on the schematic, but 87 on the extracted
+       core, whose ring wiring raises C_p to about 73 fF. The code row is on the pending list.
    * - D2
      - At fs, 0 C, 1.62 V the ratioed level shifter stopped below 0.71 V of VRING, where the reference
        expires, and the conversion hung until the watchdog.
      - high
      - The shifter's nodes rise through a pfet mirror of a reference nfet on the input that should raise
        them, cut once the opposite node has fallen, so the low-swing inputs never fight a strong pull-up.
-     - make crossings: the ring bench at every process skew, 0 and 70 C, 1.62 and 1.98 V toggles
-       CLK_RING at a held rail of 0.5 V (doc/crossings.md), and whole conversions at fs, 0 C, 1.62 V with
-       high R and C and at sf, 70 C, 1.98 V with low R and C.
+     - make crossings (doc/crossings.md): on the schematic the shifter toggles at a held rail of 0.5 V
+       at every skew, temperature and supply; on the extracted core it stops below 0.7 V at fs, 0 C,
+       1.62 V, 38 mV under that crossing's stop voltage, which is on the pending list. Whole conversions
+       at fs, 0 C, 1.62 V with high R and C and at sf, 70 C, 1.98 V with low R and C end normally.
    * - D3
      - ref runts cut by ph clocked the shadow flip-flop, so the finish edge was not monotonic in the
        period.
@@ -155,7 +156,9 @@ Figures here are from the schematic unless they say otherwise; the datasheet giv
        cycle count.
      - high
      - A ring about 20% faster at ss with C_p of 45 to 50 fF, t_R of 45 ns at slow, clk 8 to 12 MHz.
-     - make conv100 (doc/conv100.md): 100 pF behind 200 ohm from 0 V at 8 MHz at the five corners.
+     - make conv100 (doc/conv100.md): 100 pF behind 200 ohm from 0 V at 8 MHz at the five corners,
+       23.0 us from start to ready at slow on the schematic, still over 20 us. The tconv_100p row waits
+       for the model and is on the pending list.
    * - D5
      - The clk domain cost 33 pJ of 140, from always-clocked flip-flops and a code mux following the
        count at the ring rate.
@@ -164,7 +167,8 @@ Figures here are from the schematic unless they say otherwise; the datasheet giv
        the finish synchroniser, the watchdog's first stage and the state gate's latch see clk. OpenSTA
        (read_vcd, report_power) gives the clk domain's energy, and Yosys's write_spice the counter's
        netlist.
-     - The energy bench's breakdown: 19.4 pJ for the clk domain at tt, still over its 5 pJ budget.
+     - The energy bench's breakdown: 19.4 pJ for the clk domain at tt on the schematic, still over its
+       5 pJ budget.
    * - D6
      - Analog-only runs stepped at 0.5 ns or more and one lost a ph toggle.
      - medium

@@ -28,40 +28,40 @@ is kept in `doc/design_review.rst`, and each design failure met so far in `doc/f
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), simulated in ngspice with the kit's models,
-junction areas and estimated wire loads, and with the logic in d_cosim behind kit cells at transistor
-level. Each names the bench that printed it; the corners are those of `signoff/rawcapcount.limits.toml`.
+The time-domain core is drawn (layout/rcc_core.tcl) and every row of `signoff/rawcapcount.toml` runs on
+its extracted netlist. The table gives the worst figure over the five corners from `signoff sim` runs of
+commit e3536c4, the extracted core with the logic in d_cosim behind kit cells at transistor level; CI
+reruns them with `signoff run`, whose table is build/signoff/rawcapcount/spec/table.md.
 
-| row | limit | worst, where | typical (tt) | bench | status |
+| row | limit | worst, where (extracted) | typical (tt) | bench | status |
 |---|---|---|---|---|---|
 | function: ready with the counted code latched | 1 | 1 at every corner | 1 | convert | met |
 | Finish edges in one 11.3 pF conversion | exactly 1 | 1 at every corner | 1 | convert | met |
-| code at 11.3 pF | at least 100 | 102 at slow_low_rc | 162 | convert | met |
-| stop voltage at the Finish edge | 0.5 to 1.1 V | 0.575 V at fast_high_rc, 0.963 V at slow_low_rc | 0.774 V | convert | met |
-| code rise from 11.3 to 22 pF | at least 1 | 83 at slow_low_rc | 139 | convert | met |
-| ring frequency at a held rail, 0 and 70 C | at most 400 MHz | 281 MHz at fast, 0 C | 202 MHz at 0 C | ring | met |
-| ring start-up, 0 and 70 C | 1 | 1 at every corner | 1 | ring | met |
-| stop-voltage shift by mismatch, 20 samples at slow | within 40 mV | 25.0 mV (sample 17) | | mismatch | met |
-| energy of the second of two 11.3 pF conversions | at most 120 pJ | | 140 pJ | energy | missed |
+| code at 11.3 pF | at least 100 | 87 at slow_low_rc | 129 | convert | missed at slow_low_rc |
+| stop voltage at the Finish edge | 0.5 to 1.1 V | 0.614 V at fast_high_rc, 0.927 V at slow_low_rc | 0.771 V | convert | met |
+| code rise from 11.3 to 22 pF | at least 1 | 80 at slow_low_rc | 116 | convert | met |
+| ring frequency at a held rail, 0 and 70 C | at most 400 MHz | 252.4 MHz at fast, 0 C | | ring | met |
+| ring start-up, 0 and 70 C | 1 | 1 at every corner | | ring | met |
+| expiry sweep monotonic, full-swing ref and shadow | 1, 0.9 of VDD | | 1, 1.00 | expiry | met |
+| stop-voltage shift by mismatch, 20 samples at slow | within 40 mV | 8.9 mV in two samples (step check) | | mismatch | CI runs 20 |
+| energy of the second of two 11.3 pF conversions | at most 120 pJ | | 185.3 pJ (140.9 on the schematic) | energy | missed |
 | INL, noise, conversion time at 100 pF, model agreement | | | | model, agree | not built |
 | logic bench, reset test, flow slack and violations | | | | logic, flow | not built |
 
-The energy figure is the sum of 84 pJ from the analog supply, 22.5 pJ in the counter at transistor level,
-0.3 pJ in the logic's output cells and 33 pJ estimated for the clk domain from Liberty energies and the
-run's gate-level toggles.
-
-These figures come from `signoff run signoff/rawcapcount.toml` on the schematic (the run's table is
-build/signoff/rawcapcount/spec/table.md). The held-rail ring periods that the ring bench prints at each
-corner are plotted in `doc/ring_periods.png`, and the typical conversion in `doc/conversion_tt.png`.
+On the schematic with its estimated wire loads (commit a4ce072) the code at slow_low_rc was 117, so the
+miss comes from the drawn ring's wiring, which raises C_p at 1 V from about 47 to about 73 fF. The drawn
+core itself passes `signoff run signoff/core.toml`: no DRC error in KLayout's deck or Magic's, an LVS
+match of 204 devices, extraction, its own held-rail row (core_fmax) and its planted layout fault.
 
 Rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
+`doc/datasheet.md` has the per-corner tables, `doc/crossings.md` the process skews and range ends,
+`doc/conv100.md` the 100 pF conversions, `doc/design_review.rst` the review findings with their runs,
+and `doc/failures.md` each design failure met so far.
 
 ## CI time
 
-`.ci/run` on a clean clone took 24 min 51 s of wall time on 8 cores. The ngspice time of each bench,
-summed over its runs (one thread a run, from ngspice's elapsed time), was: convert 16.2 min (5 runs),
-energy 13.7 min (1 run), mismatch 32.8 min (20 samples, two decks each) and ring 13.9 min (10 runs). The
-planted fault reran the ring at every corner in 223 s.
+`.ci/run` prints its wall time and the ngspice time of each bench, summed over its runs. The energy run
+is the serial tail of `signoff/rawcapcount.toml`.
 
 ## Tools
 
@@ -83,7 +83,7 @@ make crossings  # block benches at the process skews and range ends, recorded in
 
 `make` alone builds the leaf netlists (build/xschem), the logic for d_cosim and the Yosys netlists
 (build/logic), and draws the core with Magic (build/layout/rcc_core.gds, never committed).
-`make layout-png` redraws doc/rcc_core_layout.png, and `make plots` the datasheet's plots.
+`make layout-png` redraws doc/rcc_core_layout.png, and `make plots` draws a typical conversion and the held-rail ring periods into doc/ from the last `make test`.
 
 ## Layout of the repository
 

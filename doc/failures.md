@@ -275,3 +275,50 @@ of the C lines of build/extracted/rcc_core.spice) and `signoff run signoff/core.
   clocked devices now side by side. With its m2 erased CLK drops to 0.9 fF, so the gate columns that
   cross its 15-track channel carry nearly all of it. Three of them take 26 fF of CLK_RING, and REF (one
   of them) stays at 19.8 fF. Reaching 20 fF on CLK_RING needs a narrower or two-row flip-flop.
+
+## Code at slow_low_rc lost in extraction
+
+With the core drawn and extracted, convert (signoff sim at the five corners, commit e3536c4) gave a code
+of 87 at slow_low_rc against the specification's 100, and 101 at slow. The same bench on the schematic
+with its estimated wire loads (commit a4ce072) gave 117 and 147. The ring bench (make crossings, commit
+8bf53a2) reads C_p at 1 V of 73 to 77 fF on the extracted core against 45 to 50 fF on the schematic: each
+drawn stage node carries 3.2 to 4.0 fF and each tap 6 to 7 fF of wiring, where 1.5 fF was estimated,
+and half of it is the m2 drain columns that cross the track channel between each stage's nfets and pfets.
+Lighter comparator wiring (CLK_RING from 74.6 to 41.0 fF) left the ring nodes unchanged.
+
+Not fixed yet. A ring drawn as abutted stage columns whose drains meet the next gate on li or m1, with no
+track channel, is the fix that the cell extractions point to; the row stays on the pending list.
+
+## Layout resistor model differs from the schematic's
+
+LVS does not compare resistor bodies. The schematic's reference resistor is res_high_po with W = 0.35 and
+L = 530 um; the drawn one is twenty res_high_po_0p35 segments of 26.5 um, which the kit models with a
+higher resistance per micron and a contact resistance at each end (by the two models' parameters, about 613 kohm drawn against 516 kohm of body in the schematic).
+Together with 29 fF of wiring on the timing node this stretches t_R on the drawn core (the mismatch bench's
+nominal run reads 89 ns at slow). Not fixed yet: the schematic should take the drawn device and length,
+and R be shortened for the extracted node.
+
+## Energy over 120 pJ, attempts 2 and 3
+
+Attempt 2 (logic). The clk domain was cut from 33.1 to 19.8 pJ (OpenSTA, energy bench at tt): the code
+register loads once, error carries saturation and timeout, and only the finish synchroniser, the
+watchdog's first stage and the state gate's latch see clk during run. With the first cut's ring and
+reference the total fell to 119.8 pJ on the schematic, 0.2 pJ inside the limit.
+
+The new design point then raised it. With C_p at 45 to 50 fF the code at tt rose from 150 to 187, and
+the energy bench on the schematic with estimated wire loads (commit a4ce072) gave 140.9 pJ: analog 94.0,
+counter 27.3, output cells 0.3, clk domain 19.4. Beyond the recharge, the analog part spends 0.39 pJ a
+ring cycle, of which the level shifter takes about 133 fJ and the comparator with CLK_RING about 206 fJ
+(hand runs at a held rail of 1 V, tt), against 60 and 150 fJ budgeted.
+
+Attempt 3 (layout). The drawn core's comparator wiring was made lighter (CLK_RING from 74.6 to 41.0 fF,
+TC_RST_N from 91.5 to 52.1 fF, PH from 34.8 to 27.1 fF, FINISH_N from 32.3 to 16.5 fF). The energy bench
+on the extracted core after it (commit e3536c4) gave 185.3 pJ: analog 146.7, counter 18.6, output cells
+0.5, clk domain 19.6, at a code of 127. The energy before this attempt was not measured.
+
+Analysis. The limit binds at tt, the code at slow_low_rc, and both move with the cycle count. The
+extracted core spends about 1 pJ a ring cycle at VDD beyond the recharge, so even the schematic's 187
+cycles at 0.39 pJ plus 20 pJ of recharge and 19 pJ of clk domain leave no room. What is left to cut: the
+drawn comparator's and shifter's wiring (a two-row flip-flop, the shifter's nodes at under 4 fF), the
+shifter's mirror current, and the clk domain's watchdog chain and synchroniser (about 0.5 pJ a clk
+cycle). The row stays on the pending list with its figure.
