@@ -47,5 +47,6 @@ meas tran slow_a when v(clk_ring)=$&half rise=3
 meas tran slow_b when v(clk_ring)=$&half rise=7
 let period_ns_1p00 = (slow_b - slow_a)/4*1e9
 print period_ns_1p00
+rusage everything
 .endc
 .end
