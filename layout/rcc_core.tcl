@@ -474,7 +474,10 @@ foreach {net y} {N0 4.75 TAPB 4.75 N6 5.41 N1 5.41 TAPA 5.41 N5 6.07 N2 6.07} {
 }
 set ring(pin,RING_EN) 3.6
 set ring(pin,FINISH_N) 3.6
-set pitch 1.9
+set pitch 1.85
+set ring_ls 0.5
+set ring_lr 2.8
+set ring_wp 0.42
 set lower 0.9
 set upper 2.2
 set ny [expr {$lower + 0.13}]
@@ -483,7 +486,7 @@ set sy [expr {$sby + 0.13}]
 set bias [list 1.61 1.84]
 set pby 6.35
 set py [expr {$pby + 0.5}]
-set rail [expr {$py + 0.84 + 0.5}]
+set rail [expr {$py + $ring_wp + 0.5}]
 
 proc ring_line {net x} {
     global ring
@@ -498,26 +501,28 @@ proc pfet_source {xp w} {
 
 # stage column at xc with its series nfet at level by; left is the series nfet's source net
 proc stage {name xc by in out {left VSS}} {
-    global sby sy pby py ring
-    set xr [expr {$xc - 2.09}]
-    nfet_at MN${name}R $xr $by 0.42 2.6
-    nfet_at MN$name $xc $sby 0.42 1
-    set xd [expr {$xc + 0.645}]
+    global sby sy pby py ring ring_ls ring_wp ring_lr
+    set half [expr {$ring_ls/2.0 + 0.145}]
+    set series [expr {$ring_lr/2.0 + 0.145}]
+    set xr [expr {$xc - $half - $series}]
+    nfet_at MN${name}R $xr $by 0.42 $ring_lr
+    nfet_at MN$name $xc $sby 0.42 $ring_ls
+    set xd [expr {$xc + $half}]
     set xp [expr {$xd - 0.22}]
-    pfet_at MP$name $xp $pby 0.84 0.15
+    pfet_at MP$name $xp $pby $ring_wp 0.15
 
     # gate strip on li from the nfet's gate pad to the pfet's, tapped at its input line
-    set xg [expr {$xc + 0.355}]
+    set xg [expr {$xc + $ring_ls/2.0 - 0.145}]
     rect li [expr {$xg - 0.115}] [expr {$sy + 0.61}] [expr {$xg + 0.115}] [expr {$pby + 0.265}]
     mcon $xg $ring(track,$in)
     ring_line $in $xg
 
     # the pfet's gate pad alone is under the metal1 minimum area
-    rect m1 [expr {$xc + 0.2}] [expr {$pby + 0.065}] [expr {$xc + 0.65}] [expr {$pby + 0.295}]
+    rect m1 [expr {$xp - 0.225}] [expr {$pby + 0.065}] [expr {$xp + 0.225}] [expr {$pby + 0.295}]
 
     # series source to VSS, series drain straight up to the switching source
     set yr [expr {$by + 0.13 + 0.21}]
-    set xs [expr {$xr - 1.445}]
+    set xs [expr {$xr - $series}]
     if {$left eq "VSS"} {
         if {$yr < 1.5} {
             rect m1 [expr {$xs - 0.115}] 0.25 [expr {$xs + 0.115}] $yr
@@ -527,11 +532,11 @@ proc stage {name xc by in out {left VSS}} {
             rect m2 [expr {$xs - 0.1}] 0.25 [expr {$xs + 0.1}] $yr
         }
     }
-    set xn [expr {$xc - 0.645}]
+    set xn [expr {$xc - $half}]
     via1 $xn $yr
     via1 $xn [expr {$sy + 0.21}]
     rect m2 [expr {$xn - 0.1}] $yr [expr {$xn + 0.1}] [expr {$sy + 0.21}]
-    pfet_source $xp 0.84
+    pfet_source $xp $ring_wp
 
     # drain column, tapped at its output line
     set xcol [expr {$xd + 0.12}]
@@ -561,7 +566,7 @@ lassign [gate_column 0C 2.8 1 FINISH_N] c_s c_d c_p              ;# MN0C W 1 L 0
 rect m1 [expr {$c_s - 0.115}] 0.25 [expr {$c_s + 0.115}] [expr {$ny + 0.1}]
 lassign [gate_column 0B 4.2 1 RING_EN] b_s b_d b_p               ;# MN0B W 1 L 0.15, MP0B W 0.42 L 0.15
 set xa 8.6
-lassign [stage 0A $xa $lower N6 N0 NS1] a_s a_d a_p              ;# MN0R W 0.42 L 2.6, MN0A W 0.42 L 1, MP0A W 0.84 L 0.15
+lassign [stage 0A $xa $lower N6 N0 NS1] a_s a_d a_p              ;# MN0R W 0.42 L 2.8, MN0A W 0.42 L 0.5, MP0A W 0.42 L 0.15
 set jy [list 0.64 0.87]
 rect m1 [expr {$c_d - 0.115}] [lindex $jy 0] [expr {$b_s + 0.115}] [lindex $jy 1]
 rect m1 [expr {$c_d - 0.115}] [lindex $jy 0] [expr {$c_d + 0.115}] [expr {$ny + 0.1}]
@@ -576,17 +581,17 @@ rect m2 [expr {$c_p + 0.12}] [expr {$ypd - 0.1}] [expr {$a_d + 0.19}] [expr {$yp
 set x $xa
 foreach {stage in out level} {6 N5 N6 upper 1 N0 N1 lower 5 TAPB N5 upper 2 N1 N2 lower 4 TAPA TAPB upper 3 N2 TAPA lower} {
     set x [expr {$x + $pitch}]
-    stage $stage $x [set $level] $in $out           ;# MNR W 0.42 L 2.6, MN W 0.42 L 1, MP W 0.84 L 0.15
+    stage $stage $x [set $level] $in $out           ;# MNR W 0.42 L 2.8, MN W 0.42 L 0.5, MP W 0.42 L 0.15
 }
-set ring_width [expr {$x + 2.0}]
+set ring_width [expr {$x + 1.4}]
 
 # series gates onto VRING
 set lift [expr {$upper - $lower}]
 rect m1 [expr {$xa - 3.6}] [lindex $bias 0] [expr {$x - 0.6}] [lindex $bias 1]
 rect m1 [expr {$xa - 2.3}] [expr {[lindex $bias 0] + $lift}] [expr {$x - 2.5}] [expr {[lindex $bias 1] + $lift}]
 rect m1 [expr {$xa - 2.3}] [lindex $bias 0] [expr {$xa - 2.1}] [expr {[lindex $bias 1] + $lift}]
-via1 [expr {$xa - 3.1}] 1.725
-rect m2 1.3 1.625 [expr {$xa - 3.1}] 1.825
+via1 [expr {$xa - 2.2}] 1.725
+rect m2 1.3 1.625 [expr {$xa - 2.2}] 1.825
 rect m2 1.3 1.625 1.5 [expr {$rail + 0.25}]
 
 # rails
@@ -601,26 +606,11 @@ box 0.5um ${rail}um 0.8um [expr {$rail + 0.5}]um
 label VRING c metal1
 
 # stage lines
-# A short line grows from its drain end, and N6 first to the left up to the RING_EN column, so that
-# every stage node carries the same length of m1.
-set stage_nets {N0 N1 N2 N5 N6}
-set longest 0
-foreach net $stage_nets {
-    set xs $ring(cols,$net)
-    set longest [expr {max($longest, [tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs])}]
-}
-foreach net [concat $stage_nets TAPA TAPB] {
+# Each line runs only between its drain and the gate it drives.
+foreach net {N0 N1 N2 N5 N6 TAPA TAPB} {
     set xs $ring(cols,$net)
     set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.13}]
     set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.13}]
-    set short [expr {$longest + 0.26 - ($xb - $xa)}]
-    if {$net eq "N6"} {
-        set left [expr {min($short, $xa - 4.75)}]
-        set xa [expr {$xa - $left}]
-        set xb [expr {$xb + $short - $left}]
-    } elseif {$net in $stage_nets} {
-        set xa [expr {$xa - $short}]
-    }
     if {$net in {TAPA TAPB}} { set xb $ring_width }
     set y $ring(track,$net)
     rect m1 $xa [expr {$y - 0.1}] $xb [expr {$y + 0.1}]
