@@ -4,8 +4,8 @@ snap internal
 set mim_unit 2.0
 set mim_pattern {B T2 T1 B T2 T0 T2 B T1 T2 B}
 set mim_nets {B VSS T0 BOT0 T1 BOT1 T2 BOT2}
-set res_length 636
-set res_segments 20
+set res_length 206
+set res_segments 10
 set res_pitch 1.5
 
 # HELPERS
@@ -711,9 +711,16 @@ pmos MA7 0.42 0.15 armed_n VDD armed            ;# W 0.42 L 0.15
 nmos MA8 0.42 0.15 armed_n VSS armed            ;# W 0.42 L 0.15
 
 # timing node devices and the switch onto TOP, next to the capacitor and resistor
+# The pfet gates on CR rise straight onto the capacitor's m4 strip above the row instead of crossing
+# the channel down to the CR track, which kept about a fifth of CR's wiring.
+set cr_gates {}
 pmos MP2 0.42 0.5 CR Y SO                       ;# W 0.42 L 0.5
+lappend cr_gates [lindex $row(stubs) end-2]
+set row(stubs) [lreplace $row(stubs) end-2 end-2]
 nmos MN2 0.42 0.5 CR X SO                       ;# W 0.42 L 0.5
 pmos MP1 0.42 0.5 CR VDD Y                      ;# W 0.42 L 0.5
+lappend cr_gates [lindex $row(stubs) end-2]
+set row(stubs) [lreplace $row(stubs) end-2 end-2]
 nmos MN1 0.42 2 CR VSS X                        ;# W 0.42 L 2
 nmos MRST 1 0.15 PH VSS CR                      ;# W 1 L 0.15
 pmos MSW 1 0.15 PH VDD TOP                      ;# W 1 L 0.15
@@ -744,6 +751,13 @@ foreach group $mim_pattern {
 }
 set ycr [expr {$ym + $u + 0.8}]
 rect m4 [expr {$first - 1.5}] $ycr [expr {$last + 1.0}] [expr {$ycr + 0.5}]
+foreach gate $cr_gates {
+    lassign $gate xg yg
+    rect m2 [expr {$xg - 0.1}] $yg [expr {$xg + 0.1}] [expr {$ycr + 0.25}]
+    via2 $xg [expr {$ycr + 0.25}]
+    via3 $xg [expr {$ycr + 0.25}]
+    rect m4 [expr {$xg - 0.25}] $ycr [expr {$first - 1.5}] [expr {$ycr + 0.5}]
+}
 rect m4 [expr {$first - 1.5}] $row(track,CR) [expr {$first - 1.0}] [expr {$ycr + 0.5}]
 via3 [expr {$first - 1.25}] $row(track,CR)
 reach CR [expr {$first - 1.25}]
