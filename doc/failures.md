@@ -478,3 +478,35 @@ With the ring redrawn and the comparator in two rows, and t_R lengthened for the
 signoff sim, commit 7757a69), the second conversion at tt takes 191.0 pJ over 147 cycles against 185.3 pJ
 over 127 cycles before. The energy a cycle beyond the recharge fell from about 0.97 to 0.85 pJ, and the
 extra cycles that the code row needs took it back. The row stays on the pending list.
+
+## Reference delay re-centred on the drawn resistor
+
+These come from `signoff sim signoff/rawcapcount.toml ref` (schematic of rcc_ref) and the ref_core bench
+(extracted core), at the five corners, with the wiring per net summed from the C lines of
+build/extracted/rcc_core.spice.
+
+- The ref bench instantiates the rcc_ref leaf, which is not a cell of the configuration, so it simulates
+  the schematic with or without --schematic. The extracted t_R was only seen through the model bench.
+  Fix: the ref_core bench opens one measured window on rcc_core with a single ring_en pulse and stops
+  the ring, so REF expires in it at every corner. Before the change it read 82.1 ns at tt and 105.3 ns
+  at slow from PH falling, and 82.9 and 106.6 ns from clk_ring rising, as the model bench does.
+- With the drawn resistor (twenty 31.8 um segments) the schematic leaf read 47.1 ns at tt and 53.8 ns
+  at slow against 82.1 and 105.3 ns extracted. Fix: the schematic takes the drawn device and segments.
+- Estimated wiring on CR alone did not close the gap: the schematic then read 24.8 ns at slow against
+  39.4 ns extracted. The Schmitt trigger's own nets carry SO 22.3 fF, X 14.6 fF and Y 12.6 fF of wiring,
+  so SO takes about 16 ns to fall once CR passes the threshold, against 4 ns in the schematic. Fix: the
+  schematic carries those loads too, which brings it within 10% at every corner. Not fixed in the
+  layout: SO's track runs 42 um across the latch to MS1 and MS3, and that delay is most of the late
+  margin.
+- CR carried 29.2 fF of wiring, a quarter of it the two pfet gate columns that crossed the 24-track
+  channel down to the CR track. Fix: those gates rise straight onto the capacitor's m4 strip above the
+  row, which gives 25.4 fF. The remaining wiring is the m4 strip along the eleven units, the drop from
+  the CR track and the fringe of each unit's top plate over its own bottom plate (about 0.8 fF a unit).
+- TOP carries 12.2 fF, nearly all of it the track that runs past the capacitor array to the resistor's
+  far end. It charges from VDD in every window. Not fixed: a resistor placed between the row and the
+  array would end TOP at the switch.
+- With ten 20.6 um segments the extracted core reads 29.2, 40.7, 22.5, 28.2 and 37.2 ns (tt, slow, fast,
+  slow_low_rc, fast_high_rc, from clk_ring rising, ref_core bench), so slow is x1.39 of tt where the
+  longer resistor gave x1.29, and slow_low_rc x0.97 where it gave x0.83. The spread between slow and
+  slow_low_rc narrowed from x1.56 to x1.44. The trigger's slow commitment at ss, 1.62 V, 0 C is now a
+  larger share of t_R. Not fixed: the lighter SO, X and Y wiring above is what would restore the ratios.
