@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from rawcapcount import blocks, measure, model
+from rawcapcount import blocks, measure, model, ngspice
 from rawcapcount.figures import clock_rises
 from rawcapcount.measure import MeasureError
 from rawcapcount.model_bench import characterise
@@ -12,6 +12,15 @@ from rawcapcount.ngspice import run
 
 ELECTRODE_PF = 11.3  # make sweep sets others through signoff's --at electrode_pf=...
 MAX_STEP = 100e-12  # a tenth of the fastest ring period, as in the convert bench
+RELEASE = 0.41e-6  # comparator release, after precharge
+
+# The conversion runs beside the block runs, so its length cannot come from the model's run time. It
+# stops 300 ns after FINISH rises, three of the longest t_R (110 ns), in which a ring that failed to stop
+# would rise again. The bound only ends a run that never finishes: 40 ring cycles a picofarad, three
+# times the typical gain, each shorter than the longest t_R.
+AFTER_FINISH = 300e-9
+CYCLES_PER_PF = 40
+LONGEST_CYCLE = 110e-9
 
 # TRANSISTOR CONVERSION
 # The sequencer's control lines come from sources through its output cells at 10 MHz: precharge four
@@ -44,7 +53,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk_ring) v(tc_rst_n) v(finish) v(sense)
-tran 100p {stop} 0 {max_step}
+stop when time > {release}
+tran 100p {bound} 0 {max_step}
+delete all
+stop when v(finish) > {level}
+resume
+let finished = time[length(time) - 1]
+if finished < {bound} - 1n
+  let until = finished + {after}
+  delete all
+  stop when time > $&until
+  resume
+end
 wrdata {folder}/conversion v(clk_ring) v(tc_rst_n) v(finish) v(sense)
 rusage everything
 quit
@@ -70,21 +90,35 @@ def transistor_code(waves, vdd):
     return code, measure.value_at(time, measure.column(waves, "v(sense)"), finishes[0])
 
 
+def bound(electrode):
+    return 0.51e-6 + CYCLES_PER_PF * electrode * 1e12 * LONGEST_CYCLE
+
+
+def conversion(folder, vdd, header, netlist, electrode):
+    """(code, stop voltage) of one transistor conversion, in a run folder of its own."""
+    folder = folder / "conversion"
+    run(folder, "conversion", blocks.deck(CONVERSION, f"agree: one {electrode * 1e12:.4g} pF conversion", folder, vdd, header,
+                                          netlist, electrode=electrode, release=f"{RELEASE:.4g}", bound=f"{bound(electrode):.4g}",
+                                          after=f"{AFTER_FINISH:.4g}", level=f"{vdd / 2:.4g}",
+                                          max_step=f"{MAX_STEP:.4g}"))
+    return transistor_code(measure.read_wrdata(folder / "conversion"), vdd)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     electrode = float(os.environ.get("SIGNOFF_ELECTRODE_PF", ELECTRODE_PF)) * 1e-12
     try:
-        parameters = characterise(folder, vdd, header, netlist)
-        predicted, run_time = model.conversion(parameters, electrode)
-        stop = 0.51e-6 + 1.5 * run_time + 0.3e-6
-        run(folder, "conversion", blocks.deck(CONVERSION, f"agree: one {electrode * 1e12:.4g} pF conversion", folder, vdd, header, netlist,
-                                              electrode=electrode, stop=f"{stop:.4g}", max_step=f"{MAX_STEP:.4g}"))
-        code, v_stop = transistor_code(measure.read_wrdata(folder / "conversion"), vdd)
+        transistors = ngspice.start(conversion, folder, vdd, header, netlist, electrode)
+        parameters = characterise(folder, vdd, header, netlist, electrodes=(electrode,), jitters=False)
+        predicted, _ = model.conversion(parameters, electrode)
+        code, v_stop = ngspice.result(transistors)
     except MeasureError as error:
         print(f"Error: {error}")
         return 1
+    finally:
+        ngspice.stop()
     print(f"model_code = {predicted}")
     print(f"model_v_stop_v = {model.stop_voltage(parameters):.5g}")
     print(f"transistor_code = {code}")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rawcapcount import measure
+from rawcapcount import measure, ngspice
 from rawcapcount.figures import clock_rises, ring_rail
 from rawcapcount.measure import MeasureError
 from rawcapcount.ngspice import run
@@ -51,8 +51,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk_ring) i(vvsense)
-set previous = 4n
-set first = 1
+{start}
+if $count >= 3
 foreach v {rails}
   if $v > 0.95
     let growth = 1.6
@@ -85,11 +85,52 @@ foreach v {rails}
   let estimate = ($window - 2.1n) / rises
   set previous = $&estimate
 end
+end
 rusage everything
 quit
 .endc
 .end
 """
+
+RING_FROM_VDD = """set previous = 4n
+set first = 1
+set count = 3"""
+
+# The sweep runs in three parts side by side. A later part starts with a pilot run one rail above its
+# first, which stands in for the estimate that a single sweep would carry down to it. The pilot's window
+# holds 24 guessed periods and grows fourfold until CLK_RING gives three rises, so a guess far under the
+# real period costs one more short run and one over it only more steps. At tt the split moves no period
+# by more than 0.04% and no C_p by more than 0.24%, less than halving the step does (0.07% and 0.30%).
+RING_PILOT = """set first = 0
+set count = 0
+set tries = 0
+set guess = {guess}
+alterparam rail = {pilot}
+reset
+while $count < 3 & $tries < 5
+  let window = 2.1n + 24 * $guess
+  let step = $guess / 100
+  set window = $&window
+  set step = $&step
+  tran $step $window 0 $step
+  let high = v(clk_ring) gt {vdd}/2
+  let samples = length(high)
+  let rises = mean(pos(high[1,samples-1] - high[0,samples-2])) * (samples - 1)
+  set count = $&rises
+  let estimate = ($window - 2.1n) / max(rises, 1)
+  set previous = $&estimate
+  let next = 4 * $guess
+  set guess = $&next
+  let tries = $tries + 1
+  set tries = $&tries
+end
+if $count < 3
+  echo "* CLK_RING stopped at the pilot rail of {pilot} V"
+end"""
+
+# The pilot rail and the shortest period expected there, about a third of the typical one, for each
+# part of the sweep after the first; each part runs down to the next part's pilot rail.
+RING_PARTS = ((0.9, 12e-9), (0.7, 40e-9))
 
 # REFERENCE
 # The comparator runs at a held rail where the ring period is several t_R, so the first measured window
@@ -123,7 +164,7 @@ quit
 # The electrode starts at 0 V, as after a long idle, behind its largest series resistance. Precharge lasts
 # four cycles of the fastest clk and the gap one more, as the sequencer drives them through its output
 # cells; the ring stays disabled.
-SWITCH = """.param celectrode={first}
+SWITCH = """.param celectrode={electrode}
 .param t0=10n
 .param tclk={clock_period}
 vvdd vdd 0 {{vdd}}
@@ -145,12 +186,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(sense) v(vring)
-foreach c {electrodes}
-  alterparam celectrode = $c
-  reset
-  tran 100p {stop} 0 100p
-  wrdata {folder}/switch_$c v(sense) v(vring)
-end
+tran 100p {stop} 0 100p
+wrdata {folder}/switch v(sense) v(vring)
 rusage everything
 quit
 .endc
@@ -195,15 +232,39 @@ def rails_below(vdd):
     return [vdd] + [rail for rail in RAILS if rail < vdd - 0.05]
 
 
-def ring(folder, vdd, header, netlist):
-    """Period and C_p at each held rail where CLK_RING runs, from VDD down."""
-    rails = rails_below(vdd)
-    names = [f"{rail:g}" for rail in rails]
+def ring_parts(rails):
+    """(pilot rail or None, guessed period there, rails) of each part of the sweep, from VDD down."""
+    parts, begin, pilot, guess = [], 0, None, None
+    for next_pilot, next_guess in RING_PARTS:
+        if next_pilot not in rails:
+            raise MeasureError(f"the pilot rail of {next_pilot:g} V is not among the held rails")
+        end = rails.index(next_pilot) + 1
+        parts.append((pilot, guess, rails[begin:end]))
+        begin, pilot, guess = end, next_pilot, next_guess
+    parts.append((pilot, guess, rails[begin:]))
+    return parts
+
+
+def ring_part(folder, vdd, header, netlist, pilot, guess, rails):
+    names = " ".join(f"{rail:g}" for rail in rails)
+    start = RING_FROM_VDD if pilot is None else RING_PILOT.format(guess=f"{guess:.4g}", pilot=f"{pilot:g}", vdd=vdd)
     run(folder, "ring", deck(RING, "model: ring at held rails", folder, vdd, header, netlist,
-                             first=rails[0], rails=" ".join(names)))
+                             first=pilot if pilot is not None else rails[0], rails=names, start=start))
+
+
+def ring(folder, vdd, header, netlist):
+    """Period and C_p at each held rail where CLK_RING runs, from VDD down, the parts of the sweep side by side."""
+    rails = rails_below(vdd)
+    parts = ring_parts(rails)
+    folders = [folder / f"ring_{number + 1}" for number in range(len(parts))]
+    started = [ngspice.start(ring_part, part_folder, vdd, header, netlist, *part, priority=ngspice.URGENT)
+               for part_folder, part in zip(folders, parts)]
+    for future in started:
+        ngspice.result(future)
+    held = [(part_folder / f"ring_{rail:g}", rail) for part_folder, (_, _, part_rails) in zip(folders, parts)
+            for rail in part_rails]
     found = []
-    for rail, name in zip(rails, names):
-        path = folder / f"ring_{name}"
+    for path, rail in held:
         if not path.is_file():
             break
         result = ring_rail(measure.read_wrdata(path), vdd, rail, current="i(vvsense)")
@@ -229,6 +290,7 @@ def reference(folder, vdd, header, netlist, ring_result):
     rail = expiry_rail(ring_result)
     period = float(np.exp(np.interp(-rail, -ring_result.rails, np.log(ring_result.periods))))
     stop = 2.2 * period + 30e-9
+    folder = folder / "reference"
     run(folder, "reference", deck(REFERENCE, "model: reference delay", folder, vdd, header, netlist,
                                   rail=rail, stop=f"{stop:.4g}"))
     return reference_delay(measure.read_wrdata(folder / "reference"), vdd)
@@ -254,23 +316,26 @@ def reference_delay(waves, vdd):
     return float(ref_rises[0] - opening[-1])
 
 
-def switch(folder, vdd, header, netlist):
-    """(electrodes in F, V_high in V): the rail when the ring is enabled, after precharge and gap."""
+def precharge(folder, vdd, header, netlist, electrode):
+    """V_high in V: the rail when the ring is enabled, after precharge and gap."""
     clock_period = 1 / PRECHARGE_CLOCK
     enable = 10e-9 + (PRECHARGE_CYCLES + GAP_CYCLES) * clock_period
-    names = [f"{value:.4g}" for value in ELECTRODES]
     run(folder, "switch", deck(SWITCH, "model: precharge of the electrode", folder, vdd, header, netlist,
-                               first=names[0], clock_period=f"{clock_period:.6g}", precharge=PRECHARGE_CYCLES,
-                               resistance=ELECTRODE_RESISTANCE, electrodes=" ".join(names),
-                               stop=f"{enable + 5e-9:.4g}"))
-    highs = []
-    for name in names:
-        waves = measure.read_wrdata(folder / f"switch_{name}")
-        highs.append(measure.value_at(measure.column(waves, "time"), measure.column(waves, "v(vring)"), enable))
-    return np.array(ELECTRODES), np.array(highs)
+                               electrode=f"{electrode:.4g}", clock_period=f"{clock_period:.6g}", precharge=PRECHARGE_CYCLES,
+                               resistance=ELECTRODE_RESISTANCE, stop=f"{enable + 5e-9:.4g}"))
+    waves = measure.read_wrdata(folder / "switch")
+    return measure.value_at(measure.column(waves, "time"), measure.column(waves, "v(vring)"), enable)
+
+
+def switch(folder, vdd, header, netlist, electrodes=ELECTRODES):
+    """(electrodes in F, V_high in V), each electrode in a run folder of its own."""
+    started = [ngspice.start(precharge, folder / f"switch_{value * 1e12:.4g}p", vdd, header, netlist, value)
+               for value in electrodes]
+    return np.array(electrodes), np.array([ngspice.result(future) for future in started])
 
 
 def rail_capacitance(folder, vdd, header, netlist):
+    folder = folder / "rail"
     run(folder, "rail", deck(RAIL, "model: rail capacitance", folder, vdd, header, netlist))
     return printed(folder / "rail.log", "c_rail")
 
@@ -360,38 +425,51 @@ def decision(folder, vdd, header, netlist, ring_result, t_r):
     reference trips before PH can stop it; a shorter one does not expire.
     """
     log_periods = np.log(ring_result.periods)
-    outcomes = []
 
-    def attempt(excess):
+    def attempt(run_folder, label, excess):
         rail = float(np.interp(math.log(t_r + excess), log_periods, ring_result.rails))
         period = float(np.exp(np.interp(-rail, -ring_result.rails, log_periods)))
         release = 2e-9 + 2 * period
-        label = f"decision_{len(outcomes)}"
-        run(folder, label, deck(DECISION, "model: comparator decision", folder, vdd, header, netlist,
-                                rail=f"{rail:.6g}", release=f"{release:.6g}", release_end=f"{release + 0.1e-9:.6g}",
-                                stop=f"{release + 4.3 * period:.6g}", label=label))
-        window, outcome = decision_outcome(measure.read_wrdata(folder / label), vdd)
-        outcomes.append((window - t_r, outcome))
-        return outcome
+        run(run_folder, label, deck(DECISION, "model: comparator decision", run_folder, vdd, header, netlist,
+                                    rail=f"{rail:.6g}", release=f"{release:.6g}", release_end=f"{release + 0.1e-9:.6g}",
+                                    stop=f"{release + 4.3 * period:.6g}", label=label))
+        window, outcome = decision_outcome(measure.read_wrdata(run_folder / label), vdd)
+        return window - t_r, outcome
 
-    high, low = DECISION_RANGE
-    if attempt(high) != CAUGHT:
-        raise MeasureError(f"a window {high * 1e9:g} ns longer than t_R did not finish on its closing edge")
-    if attempt(low) != NONE:
-        raise MeasureError(f"a window {-low * 1e9:g} ns shorter than t_R still expired")
-
-    def boundary(below):
-        """Bisect between the longest window whose outcome is below and the shortest one that is not."""
-        for _ in range(DECISION_STEPS):
-            upper = min(excess for excess, outcome in outcomes if outcome <= below)
-            lower = max(excess for excess, outcome in outcomes if outcome > below)
-            attempt((upper + lower) / 2)
+    def bracket(outcomes, below):
+        """The shortest window whose outcome is below or at below, and the longest one past it."""
         upper = min(excess for excess, outcome in outcomes if outcome <= below)
         lower = max(excess for excess, outcome in outcomes if outcome > below)
+        return upper, lower
+
+    def boundary(run_folder, outcomes, below, steps, first):
+        outcomes = list(outcomes)
+        for step in range(steps):
+            upper, lower = bracket(outcomes, below)
+            outcomes.append(attempt(run_folder, f"decision_{first + step}", (upper + lower) / 2))
+        upper, lower = bracket(outcomes, below)
         if lower > upper:
             raise MeasureError("the comparator's outcome is not monotonic in the window's length")
         return (upper + lower) / 2
 
-    decision_time = boundary(CAUGHT)
-    late_margin = -boundary(LATE)
-    return decision_time, late_margin
+    # ENDS OF THE RANGE
+    caught, late = folder / "decision_caught", folder / "decision_late"
+    high, low = DECISION_RANGE
+    ends = [ngspice.start(attempt, caught, "decision_0", high, priority=ngspice.URGENT),
+            ngspice.start(attempt, late, "decision_0", low, priority=ngspice.URGENT)]
+    ends = [ngspice.result(future) for future in ends]
+    if ends[0][1] != CAUGHT:
+        raise MeasureError(f"a window {high * 1e9:g} ns longer than t_R did not finish on its closing edge")
+    if ends[1][1] != NONE:
+        raise MeasureError(f"a window {-low * 1e9:g} ns shorter than t_R still expired")
+
+    # BISECTION
+    # The first midpoint is run once for both boundaries. It normally ends one edge late, so neither
+    # search can use the other's later windows, and the two then run side by side with the same windows
+    # as one search after the other.
+    upper, lower = bracket(ends, CAUGHT)
+    shared = ends + [attempt(caught, "decision_1", (upper + lower) / 2)]
+    searches = [ngspice.start(boundary, caught, shared, CAUGHT, DECISION_STEPS - 1, 2, priority=ngspice.URGENT),
+                ngspice.start(boundary, late, shared, LATE, DECISION_STEPS, 1, priority=ngspice.URGENT)]
+    decision_time, late_boundary = (ngspice.result(future) for future in searches)
+    return decision_time, -late_boundary

@@ -118,6 +118,12 @@ def conversion(blocks, c_sense):
     raise MeasureError("the conversion saturates the counter")
 
 
+def finish_rail(blocks, c_sense):
+    """Rail at the CLK_RING rise that raises FINISH, from the cycle-by-cycle conversion, V."""
+    code, _ = conversion(blocks, c_sense)
+    return float(discharge(blocks, c_sense, code - 1)[-1])
+
+
 def conversion_time(blocks, c_sense, clock):
     """Start to ready at the given clk: the sequencer's cycles at their longest, and the run."""
     return SEQUENCER_CYCLES / clock + conversion(blocks, c_sense)[1]

@@ -18,10 +18,12 @@ def main(folder):
         print(f"no bench runs under {spec}")
         return 1
     seconds, runs = defaultdict(float), defaultdict(int)
-    for log in sorted(spec.glob("*/*/*.log")):
+    # Command benches keep their runs in folders below the corner's own.
+    for log in sorted(spec.glob("*/*/**/*.log")):
+        bench = log.relative_to(spec).parts[0]
         for value in FOUND.findall(log.read_text(errors="replace")):
-            seconds[log.parent.parent.name] += float(value)
-            runs[log.parent.parent.name] += 1
+            seconds[bench] += float(value)
+            runs[bench] += 1
     if not seconds:
         print(f"no ngspice elapsed time in the logs under {spec}")
         return 1

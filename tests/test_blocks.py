@@ -130,3 +130,20 @@ def test_a_missing_or_garbled_value_fails(tmp_path, text):
         blocks.printed(log, "c_rail")
 
 
+
+
+# PARTS OF THE HELD-RAIL SWEEP
+
+@pytest.mark.parametrize("vdd", [1.62, 1.8, 1.98])
+def test_the_parts_cover_every_rail_once_each_after_its_pilot(vdd):
+    rails = blocks.rails_below(vdd)
+    parts = blocks.ring_parts(rails)
+    assert [rail for _, _, part in parts for rail in part] == rails
+    assert parts[0][0] is None and parts[0][2][0] == vdd
+    for (_, _, before), (pilot, guess, _) in zip(parts, parts[1:]):
+        assert pilot == before[-1] and guess > 0
+
+
+def test_a_pilot_rail_outside_the_sweep_fails():
+    with pytest.raises(MeasureError):
+        blocks.ring_parts([1.8, 1.6, 1.4])

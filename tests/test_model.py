@@ -186,3 +186,36 @@ def test_missing_or_garbled_parameters_fail(tmp_path, text):
         (tmp_path / "model_blocks.json").write_text(text)
     with pytest.raises(MeasureError):
         model_bench.load(tmp_path)
+
+
+# RAIL AT THE FINISH EDGE
+
+def finish_blocks(**fields):
+    """k of exactly 1% at 11.3 pF, and a period that meets t_R = 100 ns at a 1.0 V rail."""
+    c_sense, k = 11.3e-12, 0.01
+    values = dict(rails=np.array([0.5, 2.0]), periods=np.array([1000e-9, 1e-9]), cp=np.full(2, c_sense * k / (1 - k)),
+                  t_r=100e-9, electrodes=np.array([c_sense]), v_high=np.array([1.8]))
+    values.update(fields)
+    return model.Blocks(**values)
+
+
+def test_finish_rail_of_a_window_caught_on_its_closing_edge():
+    # Rise 59 opens the first measured window whose mid-cycle rail, 1.8 x 0.99^58 x 0.995, is under 1.0 V,
+    # so FINISH comes on rise 60 at 1.8 x 0.99^59.
+    parameters = finish_blocks()
+    assert model.stop_voltage(parameters) == pytest.approx(1.0, abs=1e-9)
+    assert model.conversion(parameters, 11.3e-12)[0] == 60
+    assert model.finish_rail(parameters, 11.3e-12) == pytest.approx(0.994830, abs=1e-6)
+
+
+def test_finish_rail_one_edge_later_inside_the_decision_time():
+    parameters = finish_blocks(decision=1e-6)
+    assert model.conversion(parameters, 11.3e-12)[0] == 61
+    assert model.finish_rail(parameters, 11.3e-12) == pytest.approx(0.984882, abs=1e-6)
+
+
+def test_a_larger_electrode_finishes_closer_to_the_crossing():
+    parameters = blocks()
+    small, large = model.finish_rail(parameters, 11.3e-12), model.finish_rail(parameters, 100e-12)
+    assert small < stop() and large < stop()
+    assert stop() - small > stop() - large
