@@ -37,15 +37,20 @@ wrdata ring_0 v(clk_ring) v(vring)
 let high = v(clk_ring) gt v(vdd)[0]/2
 let samples = length(high)
 let rises = mean(pos(high[1,samples-1] - high[0,samples-2])) * (samples - 1)
-let estimate = 58n / rises
+let estimate = 58n / max(rises, 1)
 set previous = $&estimate
+set started = $&rises
 
 * HELD-RAIL SWEEP
 * Each rail's window and maximum step come from the period just measured one rail higher, which is
 * shorter than any period at this rail: the step is 1/100 of it, and the window is seven of those
 * periods times the steepest growth seen over the crossings (ss or fs at 0 C). At 1.0 V, where the
 * VDD energy is taken, the step is also held to 20 ps for the level shifter's and CLK_RING's edges.
-* Vectors do not outlive a tran, so the estimates are carried in variables.
+* Vectors do not outlive a tran, so the estimates are carried in variables. A ring that did not start at
+* VDD has no period to scale from, so the sweep is left out and the post prints started = 0.
+if $started < 3
+  echo "* CLK_RING did not start at VDD; held rails not run"
+else
 foreach v 1.6 1.4 1.2 1.0 0.9 0.8 0.7 0.6 0.5
   if $v > 0.95
     let growth = 2
@@ -76,6 +81,7 @@ foreach v 1.6 1.4 1.2 1.0 0.9 0.8 0.7 0.6 0.5
   end
   let estimate = ($window - 2.1n) / rises
   set previous = $&estimate
+end
 end
 rusage everything
 .endc

@@ -88,16 +88,19 @@ def vdd_energy(waves, vdd):
 
 def ring(folder, vdd):
     fmax, started = ring_at_vdd(measure.read_wrdata(folder / "ring_0"), vdd)
-    show("fmax_mhz", fmax)
     show("started", started)
+    if math.isnan(fmax):
+        print("* fmax_mhz not printed: CLK_RING rose fewer than five times with the rail at VDD")
+    else:
+        show("fmax_mhz", fmax)
     lowest = math.nan
     for rail in RAILS:
         if float(rail) > vdd:
             continue
         path = folder / f"ring_{rail}"
         if not path.is_file():
-            print(f"* no run at a held rail of {rail} V: the ring stopped one rail higher")
-            continue
+            print(f"* no runs from a held rail of {rail} V down: the ring stopped at the rail above")
+            break
         waves = measure.read_wrdata(path)
         result = ring_rail(waves, vdd, float(rail))
         label = rail_label(rail)

@@ -80,3 +80,35 @@ def test_a_conversion_that_never_ends_shows_as_not_ready(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "ready = 0" in printed and "finish_edges = 0" in printed
     assert "code_rise" not in printed.split("*")[0]
+
+
+# RING THAT NEVER STARTS
+
+def write_wrdata(path, columns):
+    lines = ["  ".join(columns)] + ["  ".join(f"{column[index]:.6e}" for column in columns.values())
+                                    for index in range(len(columns["time"]))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_a_ring_that_never_rises_prints_started_0(tmp_path, capsys):
+    time = np.linspace(0, 60e-9, 6001)
+    write_wrdata(tmp_path / "ring_0", {"time": time, "v(clk_ring)": 0.02 * np.sin(time / 1e-9), "v(vring)": 1.8 + 0 * time})
+    assert figures.main(["ring", str(tmp_path), "--vdd", "1.8"]) == 0
+    printed = capsys.readouterr().out
+    assert "started = 0" in printed
+    assert "fmax_mhz =" not in printed
+
+
+def test_a_running_ring_prints_its_frequency_and_started_1(tmp_path, capsys):
+    waves = held_rail_waves(period=4e-9, count=15)
+    write_wrdata(tmp_path / "ring_0", {"time": waves["time"], "v(clk_ring)": waves["v(clk_ring)"]})
+    assert figures.main(["ring", str(tmp_path), "--vdd", "1.8"]) == 0
+    printed = capsys.readouterr().out
+    assert "started = 1" in printed
+    assert "fmax_mhz = 250" in printed
+
+
+def test_a_garbled_ring_run_fails(tmp_path, capsys):
+    (tmp_path / "ring_0").write_text("time v(clk_ring)\n0 0\n1e-9 oops\n")
+    assert figures.main(["ring", str(tmp_path), "--vdd", "1.8"]) == 1
+    assert "Error:" in capsys.readouterr().out
