@@ -7,7 +7,7 @@ LEAVES := rcc_switch rcc_ring rcc_ls rcc_ref rcc_dff rcc_inv rcc_xor2 rcc_delay
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/rawcapcount.toml
 
-.PHONY: all netlists layout layout-png convert conv100 crossings sweep test pytest signoff plots clean
+.PHONY: all netlists layout layout-png wiring convert conv100 crossings sweep test pytest signoff plots clean
 all: netlists logic layout
 
 # LEAF NETLISTS
@@ -46,6 +46,12 @@ build/layout/rcc_core_lvs.spice: spice/rcc_core.spice spice/rcc_tc.spice $(NETLI
 	    while ((getline line < file) > 0) { \
 	        if (line ~ /^\.include /) { split(line, word, " "); inline(word[2]) } else print line } \
 	    close(file) } BEGIN { inline("rcc_core.spice") }' | grep -v '^[Cc]' > ../$@
+
+# Extracted wiring on the core's named nets; doc/wiring.md is generated here and committed with rawcapcount/wiring.py.
+wiring: layout
+	signoff extract $(CONFIG) rcc_core
+	python3 -m rawcapcount.wiring build/extracted/rcc_core.spice --revision $$(git describe --always --dirty) --out doc/wiring.md
+	cat doc/wiring.md
 
 doc/rcc_core_layout.png: build/layout/rcc_core.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
