@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and
 who worked concrete cases through it. Each finding below held for the plan. The table keeps the failing
-case, its severity, the fix, and the test or run that covers it, with what exists now and what is still
-to come. Runs that are still to come are also on the pending list (``signoff/pending``).
+case, its severity, the fix, and the test or run that covers it now. A row that a run still misses is
+also on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ to come. Runs that are still to come are also on the pending list (``signoff/pen
      - high
      - The clk domain is clock-gated during run, the reference cuts R while its capacitor is held,
        the comparator uses lean flip-flops of its own, and C_p was raised so that fewer cycles are needed.
-     - Now: the energy bench prints the second conversion's energy with its breakdown.
+     - The energy bench prints the second conversion's energy with its breakdown.
    * - R2
      - The energy bench could not see the logic, because d_cosim models draw nothing from VDD. A design
        drawing 130 pJ would have printed about 65 pJ.
@@ -30,47 +30,49 @@ to come. Runs that are still to come are also on the pending list (``signoff/pen
      - The ring-clock domain (counter, clock gate, buffers) runs as its Yosys netlist of kit cells at
        transistor level. The clk domain's energy is estimated from Liberty energies and the run's toggles
        and added to the total (see S3).
-     - Now: energy prints e_second_pj with e_analog_pj, e_counter_pj and e_clk_domain_pj.
+     - The energy bench prints e_second_pj with e_analog_pj, e_counter_pj and e_clk_domain_pj.
    * - R3
      - Four precharge cycles at a fast clk (50 MHz) leave a 100 pF electrode short of VDD, which moves the
        100 pF code by 16% and INL far past 1%.
      - high
-     - clk is 1 to 10 MHz, and the precharge switch is 270 ohm at slow (300 ohm budget), so 100 pF with
-       200 ohm of electrode settles in 8 time constants within four cycles.
-     - Later: a make target converting 100 pF at slow with a 200 ohm electrode from 0 V, and a logic
-       bench case at 1 and 10 MHz.
+     - clk is 8 to 12 MHz (D4), and the precharge switch is sized so that 100 pF behind 200 ohm of
+       electrode charges within four cycles of the fastest clk.
+     - make conv100 (doc/conv100.md) converts 100 pF behind 200 ohm from 0 V at 8 MHz at the five
+       corners. The model bench takes V_high after four cycles at 12 MHz at 11.3 to 100 pF, and the
+       logic bench runs at 8 and 12 MHz.
    * - R4
      - The conversion time at 100 pF did not follow from the plan, and t_R above about 30 ns missed the
        20 us limit.
      - high
      - t_R is chosen with C_p from the ring's measured held-rail F(V), and the mean ring period at slow is
        budgeted.
-     - Now: the ring bench prints the held-rail periods from VDD down to 0.5 V at each corner. Later: the
-       model prints tconv_100p_us at every corner.
+     - The ring bench prints the held-rail periods from VDD down to 0.5 V at each corner, and the model
+       bench prints tconv_100p_us at every corner (30.8 us at slow, on the pending list).
    * - R5
      - Releasing the counter clear and tc_rst_n on the edge that raises ring_en races the first ring edge
        (0.5 to 1.5 ns at ff), which can drop a count or corrupt the code by a power of two.
      - medium
      - The clear and tc_rst_n are released in gap, one clk cycle before ring_en rises alone.
-     - Now: convert reports ready only when the latched code equals the clk_ring rises that the deck
-       counts. Later: the logic bench asserts the order of the releases.
+     - convert reports ready only when the latched code equals the clk_ring rises that the deck
+       counts, and the logic bench fails when ring_en rises less than one clk cycle after tc_rst_n or
+       the counter clear is released.
    * - R6
      - The locked corners paired passives with transistors so that they cancel in V_stop, so no corner
        held the highest or the lowest stop voltage.
      - medium
      - Two crossed corners, slow_low_rc and fast_high_rc.
-     - Now: every every-corner row runs at all five corners.
+     - Each row that holds at every corner runs at all five corners.
    * - R7
      - CI time left out the planted faults, which rerun their rows at every corner.
      - medium
      - Faults aim at short benches (ring, model, a one-sample own test).
-     - Now: CI prints its wall time and each bench's CPU time.
+     - CI prints its wall time and each bench's CPU time.
    * - R8
      - Only ph-low periods are measured, so the code steps by two and a model with a 1 LSB step is wrong
        by a factor of two in quantisation noise.
      - low
      - The model's quantisation term uses the measured step.
-     - Now: convert prints the parity of each code. Later: pytest of the model's quantisation term.
+     - convert prints the parity of each code, and pytest checks the model's quantisation term.
 
 Second review
 -------------
@@ -91,23 +93,23 @@ A second reading of the plan and the specification found three more cases.
        ready: 4 us of precharge, 1 us of gap, the 16 us run, and about 4 us of synchroniser and stop
        cycles. A model that counts only code times mean ring period prints 16 us and passes.
      - high
-     - tconv_100p is defined as start to ready, with the sequencer's nine clk cycles at the lowest allowed
-       clk.
-     - Later: the model bench. Its rule is on the pending list with the row.
+     - tconv_100p is defined as start to ready, with the sequencer's eleven clk cycles at the slowest
+       clk (8 MHz).
+     - The model bench prints tconv_100p_us at every corner. The row is on the pending list.
    * - S2
      - With the whole clk domain gated during run, the watchdog stops too. With a shorted electrode or a
        dead ring no finish comes, so the converter stays in run with ready and error low.
      - high
      - The watchdog counter and its exit path stay on the ungated clock with the finish synchroniser.
-     - Now: the RTL keeps the watchdog ungated. Later: a no-finish case in the logic bench that
-       requires error, ready, and a good conversion after it.
+     - The RTL keeps the watchdog ungated. The logic bench's shorted-electrode, dead-ring and
+       stopped-shifter cases require error and ready at the watchdog, and a good conversion after them.
    * - S3
      - The energy row judged only the simulated part, so the clk domain's estimated energy and the
        counter's clock wiring could be left out of the figure that is held to 120 pJ.
      - medium
      - e_second_pj is the sum of the simulated energy and the clk-domain estimate, with both parts
        printed, and the counter netlist carries an estimated wire load on every net.
-     - Now: energy. Later: the routed ring-clock netlist with its clock buffers and extracted wires.
+     - The energy bench. The routed clk tree is not counted yet (E6).
 
 Review of the first cut
 -----------------------
@@ -157,8 +159,8 @@ Figures here are from the schematic unless they say otherwise; the datasheet giv
      - high
      - A ring about 20% faster at ss with C_p of 45 to 50 fF, t_R of 45 ns at slow, clk 8 to 12 MHz.
      - make conv100 (doc/conv100.md): 100 pF behind 200 ohm from 0 V at 8 MHz at the five corners,
-       23.0 us from start to ready at slow on the schematic, still over 20 us. The tconv_100p row waits
-       for the model and is on the pending list.
+       23.0 us from start to ready at slow on the schematic, still over 20 us. The model bench gives
+       30.8 us at slow on the extracted core, and the tconv_100p row is on the pending list.
    * - D5
      - The clk domain cost 33 pJ of 140, from always-clocked flip-flops and a code mux following the
        count at the ring rate.
@@ -186,3 +188,105 @@ Figures here are from the schematic unless they say otherwise; the datasheet giv
      - low
      - The documents give only what a named run printed.
      - The datasheet names the run of each figure.
+
+Review of the drawn core
+------------------------
+
+The drawn core of commit 1f4366a was read from a clean-clone CI run, its extracted block runs,
+waveforms and netlists, the layout script, and the model fed with those block runs at a moved design
+point. E1 to E3 came from a reading of the specification, the revised plan and the landed files alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - At 171 to 183 cycles at tt the measured lines give about 132 pJ against 120 pJ: recharge
+       18.5 pJ, counter 26.7 pJ (146 fJ a cycle), clk domain about 20 pJ, and analog 66 pJ at the best
+       measured 0.36 to 0.39 pJ a cycle. Three flip-flops with 17.7 fF on each clock net cost 172 fJ a
+       cycle alone.
+     - high
+     - Each budget line names the circuit change that buys it. The counter counts the phase
+       flip-flop's rises with that flip-flop as its bit 0, the flip-flop is drawn without a routing
+       channel, CLK_RING carries at most 15 fF, and the clk domain counts its routed tree and clocks
+       fewer pins in run. Each change is shown in a schematic run before it is drawn.
+     - The energy bench's per-part breakdown on the extracted core: 191.0 pJ at tt (commit 7757a69),
+       on the pending list.
+   * - E2
+     - The finish edge, not the held-rail crossing, sets V_stop. With C_p x0.62, periods x0.75 and t_R
+       x0.33 the crossing at slow_low_rc is 1.049 V, but the window grows only 0.70 ns per measured
+       window there against a late margin of 5.01 ns, so the finish edge lands at 1.100 V (code 105)
+       and 1.111 V at 22 pF.
+     - high
+     - V_stop is budgeted at the finish edge with the measured decision time and late margin, with t_R
+       about 41 ns at slow. A reference trigger that commits faster (a shorter late margin) widens both
+       margins.
+     - convert's vstop at slow_low_rc at 11.3 and 22 pF. The model bench prints v_finish_v and
+       v_finish_22p_v beside v_stop_v: 0.744 V and 0.744 V against 0.747 V at tt.
+   * - E3
+     - C_p and the ring frequency move together. C_p(1 V) times the frequency at ff, 1.98 V, 0 C is
+       18.4 fF·GHz on the schematic and 19.2 fF·GHz extracted, so 42 fF at 340 to 370 MHz
+       (15.5 fF·GHz) cannot be reached by wiring alone.
+     - high
+     - C_p(1 V) is at most 49 fF at 340 to 370 MHz, with C_p x f at most 18 fF·GHz. A device change (a
+       shorter switching nfet, with the series nfet setting the speed) buys back what the drawn wiring
+       costs.
+     - The ring bench's cp_ff_1p00 and fmax_mhz at each corner, and the core bench's extracted
+       frequency.
+   * - E4
+     - The schematic's reference resistor is one res_high_po of 636 um, the drawn one twenty
+       res_high_po_0p35 segments with more resistance per micron and a contact resistance per segment
+       (about 19% more). LVS does not compare resistor bodies, and with 29 fF of wiring on the timing
+       node the extracted t_R is about twice the schematic's.
+     - high
+     - The schematic instantiates the drawn device, segment count and length, and the timing node's
+       wiring is estimated from the extraction.
+     - The ref bench on the schematic against the model bench's extracted t_r_ns at each corner,
+       within 10%.
+   * - E5
+     - The layout script drops every terminal into an m3 track of its net in a channel between the
+       rows. The flip-flops' clock nets carry 8.6 and 9.1 fF (0.9 fF once that channel's m2 is
+       erased), CLK_RING 35 fF, PH 30 fF and the ring's taps 6 to 7 fF.
+     - medium
+     - The core is placed by hand with direct connections (abutted or shared diffusion, li1 and m1
+       between neighbours), with a track only for a net that leaves its cell.
+     - make wiring writes doc/wiring.md from the extraction: at commit 097eac4, CLK_RING 35.1 fF, PH
+       30.4 fF, TC_RST_N 38.2 fF, TAPA 5.2 fF, TAPB 6.9 fF and each flip-flop's inner clock 8.2 to
+       8.4 fF.
+   * - E6
+     - OpenSTA puts the routed clk tree ahead of the state gate at about 0.19 pJ a clk cycle at tt,
+       about 8 pJ over the judged window, and the energy bench does not count it.
+     - medium
+     - The clk domain's estimate reads the routed netlist and its parasitics from the flow.
+     - The energy bench, which is to print the tree's share.
+   * - E7
+     - make crossings last ran on the layout of 8bf53a2, where CLK_RING stopped below 0.7 V at fs,
+       0 C, 1.62 V. The ring and the level shifter were redrawn since.
+     - medium
+     - The crossings are rerun on every layout that changes the ring or the level shifter.
+     - make crossings, recorded in doc/crossings.md with its commit. The present layout is not
+       measured yet and the row is on the pending list.
+   * - E8
+     - CI took 47.7 minutes on a clean clone. The agree bench repeated the model bench's block runs,
+       the model bench made its block runs one after another and ended on a tail of two busy cores,
+       and the precharge fault reruns the model bench at every corner.
+     - medium
+     - Independent block runs go to run folders of their own, three at a time, one ngspice thread
+       each. The held-rail sweep runs in three parts, and the decision's two bisections run side by
+       side. The agree bench makes only the runs that its code needs and runs its transistor
+       conversion beside them. Both benches stay, because their figures are separate rows, so the
+       agree bench still repeats the ring, t_R and decision runs.
+     - signoff sim at tt, -j 1: model 8 min 19 s and 501 CPU s before, 3 min 38 s and 456 CPU s after;
+       agree 10 min 23 s and 624 CPU s before, 3 min 37 s and 444 CPU s after, with no figure moved
+       beyond what halving the ring's step moves. CI's bench-time table on a clean clone is not run yet.
+   * - E9
+     - This table gave clk as 1 to 10 MHz and listed runs that exist (make conv100, the logic bench's
+       clock cases) as to come.
+     - low
+     - Each row names the run that covers it now.
+     - Reading the table against the runs it names.

@@ -59,12 +59,15 @@ Rows that are not met, with their figures, are listed in `signoff/pending`, whic
 `doc/datasheet.md` has the per-corner tables and plots, `doc/crossings.md` the process skews and range
 ends, `doc/conv100.md` the 100 pF conversions, `doc/noise.md` the jitter estimates, `doc/flow.md` the
 OpenROAD flow of the logic, `doc/design_review.rst` the review findings with their runs, and
-`doc/failures.md` each design failure met so far, with the attempts on each missed row.
+`doc/failures.md` each design failure met so far, with the attempts on each missed row, and
+`doc/wiring.md` the extracted wiring on each named net of the core.
 
 ## CI time
 
-`.ci/run` prints its wall time and the ngspice time of each bench, summed over its runs. The energy run
-is the serial tail of `signoff/rawcapcount.toml`.
+`.ci/run` prints its wall time and the ngspice time of each bench, summed over its runs. The model and
+agree benches make their independent block runs side by side, three at a time in run folders of their
+own, and the agree bench runs its transistor conversion beside them. In the last timed CI run (commit
+1f4366a) the energy run was the serial tail of `signoff/rawcapcount.toml`.
 
 ## Tools
 
@@ -85,6 +88,7 @@ make crossings  # block benches at the process skews and range ends, recorded in
 make sweep      # the model at the five corners and transistor conversions at 11.3 to 100 pF at tt
 make plots      # the datasheet's plots from make sweep and the last make test
 make flow       # the stock OpenROAD flow on rcc_digital in build/flow
+make wiring     # the extracted wiring on the core's named nets, written to doc/wiring.md
 ```
 
 `make` alone builds the leaf netlists (build/xschem), the logic for d_cosim and the Yosys netlists
