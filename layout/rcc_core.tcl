@@ -4,7 +4,7 @@ snap internal
 set mim_unit 2.0
 set mim_pattern {B T2 T1 B T2 T0 T2 B T1 T2 B}
 set mim_nets {B VSS T0 BOT0 T1 BOT1 T2 BOT2}
-set res_length 206
+set res_length 236
 set res_segments 10
 set res_pitch 1.5
 
@@ -671,18 +671,12 @@ reach REF [expr {$tc_x(dff3) + [dict get $pins(rcc_dff) CLK]}]
 pmos MO1 0.42 0.15 expired_n VDD REF            ;# W 0.42 L 0.15
 nmos MO2 0.42 0.15 expired_n VSS REF            ;# W 0.42 L 0.15
 
-# trim switches and Schmitt feedback
+# trim switches
 nmos MT0 0.42 0.15 TRIM0 VSS BOT0               ;# W 0.42 L 0.15
 nmos MT1 0.42 0.15 TRIM1 VSS BOT1               ;# W 0.42 L 0.15
 nmos MT2 0.42 0.15 TRIM2 VSS BOT2               ;# W 0.42 L 0.15
-nmos MN3 0.42 6 SO X VDD                        ;# W 0.42 L 6
-pmos MP3 0.42 1 SO Y VSS                        ;# W 0.42 L 1
 
 # reference latch
-pmos MS1 0.42 0.15 SO VDD expired               ;# W 0.42 L 0.15
-pmos MS2 0.42 0.15 expired_n VDD expired        ;# W 0.42 L 0.15
-nmos MS3 0.42 0.15 SO set_stack expired         ;# W 0.42 L 0.15
-nmos MS4 0.42 0.15 expired_n VSS set_stack      ;# W 0.42 L 0.15
 pmos MH1 0.42 0.15 expired VDD expired_n        ;# W 0.42 L 0.15
 pmos MH2 0.42 0.15 RST_N VDD expired_n          ;# W 0.42 L 0.15
 pmos MH3 0.42 0.15 armed_n VDD clear_stack      ;# W 0.42 L 0.15
@@ -699,6 +693,15 @@ nmos MA5 0.42 0.15 PH VSS arm_stack             ;# W 0.42 L 0.15
 nmos MA6 0.42 0.15 armed VSS arm_stack          ;# W 0.42 L 0.15
 pmos MA7 0.42 0.15 armed_n VDD armed            ;# W 0.42 L 0.15
 nmos MA8 0.42 0.15 armed_n VSS armed            ;# W 0.42 L 0.15
+pmos MS2 0.42 0.15 expired_n VDD expired        ;# W 0.42 L 0.15
+nmos MS4 0.42 0.15 expired_n VSS set_stack      ;# W 0.42 L 0.15
+
+# latch set and Schmitt feedback
+# They stand next to the trigger, so SO, X and Y stay short and the trigger commits sooner.
+pmos MS1 0.42 0.15 SO VDD expired               ;# W 0.42 L 0.15
+nmos MS3 0.42 0.15 SO set_stack expired         ;# W 0.42 L 0.15
+pmos MP3 0.42 1 SO Y VSS                        ;# W 0.42 L 1
+nmos MN3 0.42 6 SO X VDD                        ;# W 0.42 L 6
 
 # timing node devices and the switch onto TOP, next to the capacitor and resistor
 # The pfet gates on CR rise straight onto the capacitor's m4 strip above the row instead of crossing
