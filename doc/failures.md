@@ -509,4 +509,54 @@ build/extracted/rcc_core.spice.
   slow_low_rc, fast_high_rc, from clk_ring rising, ref_core bench), so slow is x1.39 of tt where the
   longer resistor gave x1.29, and slow_low_rc x0.97 where it gave x0.83. The spread between slow and
   slow_low_rc narrowed from x1.56 to x1.44. The trigger's slow commitment at ss, 1.62 V, 0 C is now a
-  larger share of t_R. Not fixed: the lighter SO, X and Y wiring above is what would restore the ratios.
+  larger share of t_R.
+- The latch's set devices (MS1, MS3) and the Schmitt feedback (MN3, MP3) were moved next to the
+  trigger, so SO fell from 22.3 to 16.3 fF, X from 14.6 to 8.1 fF and Y from 12.6 to 7.6 fF (commit
+  31a5276). The late margin did not shorten (4.30 to 4.45 ns at slow_low_rc, model bench),
+  so it is set by the trigger's threshold crossing at ss, 0 C and not by SO's wiring. The schematic then
+  took estimated loads on expired and expired_n as well, and lies 2.2 to 2.9% under the extracted core
+  at every corner (ref --schematic against ref_core, resistor of 236 um).
+- The model bench on the drawn core with the lighter ring gave code 101 at slow_low_rc with the finish
+  edge at 1.061 V (resistor 236 um) and 103 at 1.053 V (252 um), against the 105 and 1.05 V that the
+  code row's margin needs. The resistor is 258 um in ten segments of 25.8 um.
+
+## Lighter ring: the series device does not set the speed at VDD
+
+The ring was resized on its schematic with the level shifter as its load and wiring capacitors on every
+node (hand runs at held rails, kit models of the combined library with `set ngbehavior=hsa`, one thread a
+run). With today's drawn wiring (2.7 fF a stage node, 6 fF a tap) the old sizes gave 278.7 MHz at ff,
+1.98 V, 0 C and C_p(1 V) 62.9 fF, against 274.3 MHz and 68.3 fF on the extracted core (ring bench), so
+the extraction adds about 5 fF of coupling between nodes that switch in opposite directions.
+
+- A minimum-length switching nfet (L 0.15) over the series nfet ran at 565 MHz, and lengthening the
+  series nfet from 2.6 to 6 um did not slow it (595 MHz). While the switching nfet is off its source node
+  sits at VSS, so when it turns on the output shares its charge at once with that node and the series
+  device's channel. At VDD the short switching nfet, not the series device, sets the fall.
+- Narrow pfets lower C_p but steepen the period at low rails. At ss, 0 C, 0.95 V the held-rail period
+  was 33 ns with pfets of W 0.84 and 41 ns with W 0.42 (switching nfet L 0.5), so the product of the
+  low-rail period and the rail-at-VDD frequency, which sets the conversion time at a given code, was
+  best for the old sizes.
+- A closed-form conversion (cycles stepped with the held-rail periods, t_R chosen for code 105 at
+  slow_low_rc) ranked the candidates within 1 us of each other at 18 to 20 us, so C_p and the wiring,
+  not the device ratio, decide the conversion time.
+
+Fix: switching nfets L 0.5, pfets W 0.42, series nfets L 2.8 (L 2.6 gave 372.9 MHz extracted). The ring
+bench on the extracted core (commit 0433e1a) gives 363.3 MHz at ff, 1.98 V, 0 C, and C_p(1 V) of 48.8 fF
+there and 49.6 fF at ff, 1.98 V, 70 C, 0.6 fF over the 49 fF budget.
+
+## Ring layout, wiring on the stage nodes and taps
+
+From `signoff extract` of the drawn core and the sum of the C lines on each net.
+
+- Shorter switching nfets and narrower pfets shortened the columns, and the stage lines now run only
+  between the drain and the gate they join (the N6 line was lengthened before, to match the others).
+  Stage nodes fell from 2.5 to 3.5 fF to 1.9 to 3.0 fF (N0 2.99 fF, the NAND3 output with its three
+  pfet drains and the m2 strip that joins them).
+- The series nfet's VRING via landed 0.13 um from the NAND3 series source once the columns moved
+  (Magic's met1.2). Fix: the via sits on the strip that joins the two bias lines.
+- Not fixed: the taps carry 4.6 and 6.1 fF against the 2 fF budget. About 2.6 fF of each is inside the
+  level shifter, where each input's m2 columns run from the gates at the bottom of the nfet row up
+  through the row to the channel's tracks, beside the sources' VSS columns (INA and INB 1.2 fF to VSS
+  each in the cell alone), and TAPA and TAPB couple 1.2 fF to each other along their parallel lines.
+  Moving TAPA onto the top stage line is not possible, since N2 already spans that line under it.
+  Drawing the level shifter's inputs with their gate contacts towards the ring is the next step.
