@@ -6,10 +6,10 @@ allow: process ss, ff, sf and fs, 0 and 70 C, 1.62 and 1.98 V, with R and C both
 `make crossings` writes these corners into build/crossings/crossings.toml and runs the benches there
 with `signoff sim`.
 
-All runs below are from commit 8bf53a2. The ring and convert runs use the drawn and extracted core of
-that commit, whose comparator wiring was later made lighter (CLK_RING from 74.6 to 41.0 fF); the ring,
-its level shifter and the reference were not changed after it. The reference bench runs the rcc_ref
-schematic on its own.
+The ring runs below are from commit 31a5276, the lighter ring (switching nfets L 0.5, pfets W 0.42,
+series nfets L 2.8) drawn and extracted with the level shifter unchanged. Later commits changed only the
+reference resistor, which the ring bench does not see (it holds the comparator in reset). The reference
+and convert runs are from commit e5c23ec.
 
 ## Ring with its level shifter, held rail
 
@@ -20,19 +20,21 @@ CLK_RING still swings fully.
 
 | process, supply | fmax (MHz), 0 / 70 C | lowest rail (V), 0 / 70 C | C_p at 1 V (fF), 0 / 70 C |
 |---|---|---|---|
-| ss, 1.62 V | 114.8 / 106.3 | 0.5 / 0.5 | 73.1 / 74.1 |
-| ss, 1.98 V | 171.2 / 152.9 | 0.5 / 0.5 | 73.4 / 74.4 |
-| ff, 1.62 V | 178.1 / 163.9 | 0.5 / 0.5 | 74.2 / 76.5 |
-| ff, 1.98 V | 252.3 / 224.9 | 0.5 / 0.5 | 74.5 / 76.8 |
-| sf, 1.62 V | 136.0 / 126.3 | 0.5 / 0.5 | 74.0 / 75.3 |
-| sf, 1.98 V | 200.5 / 179.1 | 0.5 / 0.5 | 74.3 / 75.5 |
-| fs, 1.62 V | 150.1 / 138.3 | **0.7** / 0.6 | 72.9 / 74.8 |
-| fs, 1.98 V | 216.9 / 193.4 | **0.6** / 0.5 | 73.2 / 75.1 |
+| ss, 1.62 V | 156.1 / 147.4 | 0.5 / 0.5 | 47.9 / 48.5 |
+| ss, 1.98 V | 235.2 / 212.9 | 0.5 / 0.5 | 48.1 / 48.7 |
+| ff, 1.62 V | 255.5 / 239.9 | 0.5 / 0.5 | 48.5 / 49.3 |
+| ff, 1.98 V | 363.3 / 329.7 | 0.5 / 0.5 | 48.8 / 49.6 |
+| sf, 1.62 V | 172.4 / 165.7 | 0.5 / 0.5 | 47.8 / 48.8 |
+| sf, 1.98 V | 260.9 / 239.0 | 0.5 / 0.5 | 48.0 / 49.1 |
+| fs, 1.62 V | 222.8 / 208.5 | 0.7 / 0.6 | 47.9 / 48.7 |
+| fs, 1.98 V | 320.2 / 289.8 | 0.7 / 0.6 | 48.2 / 48.9 |
 
-On the schematic (ring bench, the same corners, level shifter inputs at W = 0.84) the shifter toggled at
-0.5 V everywhere. The extracted shifter carries 8 to 12 fF of wiring on its inner nodes and 6 to 7 fF on
-the taps, and at fs, 0 C it stops below 0.7 V (1.62 V) and 0.6 V (1.98 V). The 100 mV margin below the
-lowest stop voltage at fs is then missed; this case is listed in signoff/pending.
+The level shifter toggles down to 0.5 V at every skew but fs, where it stops below 0.7 V at 0 C and
+0.6 V at 70 C at both supplies. The lowest stop voltage of this design is 0.696 V (fast_high_rc, model
+bench, finish edge at 11.3 pF), so the 100 mV margin needs a toggle at 0.6 V, which fs at 0 C misses.
+The shifter's inputs now come from a ring with pfets of W 0.42 (0.84 before), whose taps rise more
+slowly at low rails, and the case stays on signoff/pending. C_p at 1 V is 47.8 to 49.6 fF over every
+skew, supply and temperature.
 
 ## Reference, t_R at the default trim
 
