@@ -47,7 +47,7 @@ also on the pending list (``signoff/pending``).
      - t_R is chosen with C_p from the ring's measured held-rail F(V), and the mean ring period at slow is
        budgeted.
      - The ring bench prints the held-rail periods from VDD down to 0.5 V at each corner, and the model
-       bench prints tconv_100p_us at every corner (30.8 us at slow, on the pending list).
+       bench prints tconv_100p_us at every corner (18.60 us at slow and 25.69 us at fast_high_rc, commit e5c23ec).
    * - R5
      - Releasing the counter clear and tc_rst_n on the edge that raises ring_en races the first ring edge
        (0.5 to 1.5 ns at ff), which can drop a count or corrupt the code by a power of two.
@@ -159,8 +159,8 @@ Figures here are from the schematic unless they say otherwise; the datasheet giv
      - high
      - A ring about 20% faster at ss with C_p of 45 to 50 fF, t_R of 45 ns at slow, clk 8 to 12 MHz.
      - make conv100 (doc/conv100.md): 100 pF behind 200 ohm from 0 V at 8 MHz at the five corners,
-       23.0 us from start to ready at slow on the schematic, still over 20 us. The model bench gives
-       30.8 us at slow on the extracted core, and the tconv_100p row is on the pending list.
+       rerun on the extracted core of commit e5c23ec. The model bench gives 18.60 us at slow on the
+       extracted core, inside 20 us.
    * - D5
      - The clk domain cost 33 pJ of 140, from always-clocked flip-flops and a code mux following the
        count at the ring rate.
@@ -227,7 +227,9 @@ point. E1 to E3 came from a reading of the specification, the revised plan and t
        about 41 ns at slow. A reference trigger that commits faster (a shorter late margin) widens both
        margins.
      - convert's vstop at slow_low_rc at 11.3 and 22 pF. The model bench prints v_finish_v and
-       v_finish_22p_v beside v_stop_v: 0.744 V and 0.744 V against 0.747 V at tt.
+       v_finish_22p_v beside v_stop_v. At commit e5c23ec, slow_low_rc: finish edges 1.053 and 1.055 V
+       against a crossing of 1.026 V (model); the late margin stayed at 4.8 ns there after the trigger's
+       SO, X and Y wiring was cut.
    * - E3
      - C_p and the ring frequency move together. C_p(1 V) times the frequency at ff, 1.98 V, 0 C is
        18.4 fF·GHz on the schematic and 19.2 fF·GHz extracted, so 42 fF at 340 to 370 MHz
@@ -237,7 +239,10 @@ point. E1 to E3 came from a reading of the specification, the revised plan and t
        shorter switching nfet, with the series nfet setting the speed) buys back what the drawn wiring
        costs.
      - The ring bench's cp_ff_1p00 and fmax_mhz at each corner, and the core bench's extracted
-       frequency.
+       frequency. At commit 31a5276 (switching nfets L 0.5, pfets W 0.42, series L 2.8): 363.3 MHz
+       and 48.8 fF at ff, 1.98 V, 0 C (17.7 fF·GHz), and 47.8 to 49.6 fF over every corner and skew.
+       The shorter switching nfet made the series device's length a weak lever at VDD
+       (doc/failures.md).
    * - E4
      - The schematic's reference resistor is one res_high_po of 636 um, the drawn one twenty
        res_high_po_0p35 segments with more resistance per micron and a contact resistance per segment
@@ -246,8 +251,8 @@ point. E1 to E3 came from a reading of the specification, the revised plan and t
      - high
      - The schematic instantiates the drawn device, segment count and length, and the timing node's
        wiring is estimated from the extraction.
-     - The ref bench on the schematic against the model bench's extracted t_r_ns at each corner,
-       within 10%.
+     - The ref bench on the schematic against the ref_core bench on the extracted core at each corner,
+       within 10% (2.2 to 2.9% under it at commit 14c56ea).
    * - E5
      - The layout script drops every terminal into an m3 track of its net in a channel between the
        rows. The flip-flops' clock nets carry 8.6 and 9.1 fF (0.9 fF once that channel's m2 is
@@ -255,9 +260,9 @@ point. E1 to E3 came from a reading of the specification, the revised plan and t
      - medium
      - The core is placed by hand with direct connections (abutted or shared diffusion, li1 and m1
        between neighbours), with a track only for a net that leaves its cell.
-     - make wiring writes doc/wiring.md from the extraction: at commit 097eac4, CLK_RING 35.1 fF, PH
-       30.4 fF, TC_RST_N 38.2 fF, TAPA 5.2 fF, TAPB 6.9 fF and each flip-flop's inner clock 8.2 to
-       8.4 fF.
+     - make wiring writes doc/wiring.md from the extraction. At commit cb1d2bc the ring's stage nodes
+       carry 1.9 to 3.0 fF and the taps 4.6 and 6.1 fF; the comparator is still drawn in channels
+       (CLK_RING 35.1 fF, PH 32.0 fF, TC_RST_N 37.9 fF, each flip-flop's inner clock 8.2 to 8.4 fF).
    * - E6
      - OpenSTA puts the routed clk tree ahead of the state gate at about 0.19 pJ a clk cycle at tt,
        about 8 pJ over the judged window, and the energy bench does not count it.
@@ -269,8 +274,9 @@ point. E1 to E3 came from a reading of the specification, the revised plan and t
        0 C, 1.62 V. The ring and the level shifter were redrawn since.
      - medium
      - The crossings are rerun on every layout that changes the ring or the level shifter.
-     - make crossings, recorded in doc/crossings.md with its commit. The present layout is not
-       measured yet and the row is on the pending list.
+     - make crossings, recorded in doc/crossings.md with its commit. On the lighter ring (commit
+       31a5276) CLK_RING stops below 0.7 V at fs, 0 C at both supplies, against 0.6 V needed under the
+       lowest stop voltage of 0.696 V; the case is on the pending list.
    * - E8
      - CI took 47.7 minutes on a clean clone. The agree bench repeated the model bench's block runs,
        the model bench made its block runs one after another and ended on a tail of two busy cores,

@@ -30,37 +30,38 @@ is kept in `doc/design_review.rst`, and each design failure met so far in `doc/f
 
 The time-domain core is drawn (layout/rcc_core.tcl) and every row of `signoff/rawcapcount.toml` runs on
 its extracted netlist; the model rows take their parameters from block runs of that netlist. The table
-gives the worst figure over the five corners from `signoff sim` runs of commit 7757a69 (the datasheet has
+gives the worst figure over the five corners from `signoff sim` runs of commit e5c23ec (the datasheet has
 each corner); CI reruns them with `signoff run`, whose table is build/signoff/rawcapcount/spec/table.md.
 
 | row | limit | worst (extracted or model) | where | bench | status |
 |---|---|---|---|---|---|
 | function: ready with the counted code latched; one finish edge | 1; exactly 1 | 1; 1 | every corner | convert | met |
-| code at 11.3 pF | at least 100 | 103 (147 at tt) | slow_low_rc | convert | met |
-| stop voltage at the finish edge | 0.5 to 1.1 V | 0.581 to 0.883 V | fast_high_rc, slow_low_rc | convert | met |
-| code rise from 11.3 to 22 pF | at least 1 | 94 | slow_low_rc | convert | met |
-| ring frequency at a held rail, 0 and 70 C | at most 400 MHz | 274.3 MHz | fast, 0 C | ring, core | met |
-| energy of the second of two 11.3 pF conversions | at most 120 pJ | 191.0 pJ | tt | energy | missed |
-| INL from 11.3 to 100 pF, endpoint fit | at most 1% FS | 0.180% (model) | slow_low_rc | model | met |
-| rms noise at 11.3 pF, jitter estimated from .noise | at most 0.15 pF | 0.065 pF (model) | slow_low_rc | model | met |
-| start to ready, 100 pF, 8 MHz | at most 20 us | 30.8 us (model) | slow | model | missed |
-| model code against the transistors at 11.3 pF | within 3% | 0 to +0.6% | every corner | agree | met |
+| code at 11.3 pF | at least 100 | 105 (167 at tt) | slow_low_rc | convert | met |
+| stop voltage at the finish edge | 0.5 to 1.1 V | 0.688 to 1.045 V | fast_high_rc, slow_low_rc | convert | met |
+| code rise from 11.3 to 22 pF | at least 1 | 96 | slow_low_rc | convert | met |
+| ring frequency at a held rail, 0 and 70 C | at most 400 MHz | 363.3 MHz | fast, 0 C | ring, core | met |
+| energy of the second of two 11.3 pF conversions | at most 120 pJ | 198.3 pJ | tt | energy | missed |
+| INL from 11.3 to 100 pF, endpoint fit | at most 1% FS | 0.244% (model) | slow_low_rc | model | met |
+| rms noise at 11.3 pF, jitter estimated from .noise | at most 0.15 pF | 0.061 pF (model) | slow_low_rc | model | met |
+| start to ready, 100 pF, 8 MHz | at most 20 us | 18.60 us (model) | slow | model | met |
+| model code against the transistors at 11.3 pF | within 3% | -1.91 to +0.00% | every corner | agree | met |
 | logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | logic | met |
 | routing violations; setup and hold slack, 5% derate | 0; at least 0 ns | 0; 0.150 ns | hold, fast Liberty | flow | met |
 
-The ring start-up, expiry and mismatch rows are run by CI on the same netlists. The energy and the
-conversion time pull on the same ring cycles as the code at slow_low_rc, and the design keeps the code;
-each has three recorded attempts in doc/failures.md.
+The ring start-up, expiry and mismatch rows are run by CI on the same netlists. The energy stays on the
+pending list with its figure (doc/failures.md has the attempts on it). The ring runs at 363 MHz with
+C_p(1 V) of 47.8 to 49.6 fF, and t_R is 45.7 ns at slow, so that 100 pF converts in 18.6 us at slow while
+the code at slow_low_rc holds 105.
 
 The drawn core passes `signoff run signoff/core.toml`: no DRC error in KLayout's deck or Magic's, an LVS
-match of 204 devices, extraction, its own held-rail row (core_fmax) and its planted layout fault.
+match, extraction, its own held-rail row (core_fmax) and its planted layout fault.
 
 Rows that are not met, with their figures, are listed in `signoff/pending`, which CI prints.
 `doc/datasheet.md` has the per-corner tables and plots, `doc/crossings.md` the process skews and range
-ends, `doc/conv100.md` the 100 pF conversions, `doc/noise.md` the jitter estimates, `doc/flow.md` the
-OpenROAD flow of the logic, `doc/design_review.rst` the review findings with their runs, and
-`doc/failures.md` each design failure met so far, with the attempts on each missed row, and
-`doc/wiring.md` the extracted wiring on each named net of the core.
+ends, `doc/conv100.md` the 100 pF conversions, `doc/wiring.md` the extracted wiring of each named net,
+`doc/noise.md` the jitter estimates, `doc/flow.md` the OpenROAD flow of the logic,
+`doc/design_review.rst` the review findings with their runs, and `doc/failures.md` each design failure
+met so far, with the attempts on each missed row.
 
 ## CI time
 

@@ -4,29 +4,41 @@
 idle), with clk at 8 MHz, at each of the five corners. The run counts from the start pulse to ready. It
 is the longest conversion in the specification's range and the slowest clock in the port table.
 
-## Run of commit a4ce072 (schematic with estimated wire loads)
+## Run of commit e5c23ec (extracted core)
 
-These figures are from the schematic, with the ring, level shifter and reference of that commit and the
-estimated wire loads that the core's leaves then carried. The drawn core has not been run through this
-bench.
+The time-domain core is the extracted netlist of the drawn core, the precharge switch its schematic and
+the logic in d_cosim behind kit cells at transistor level. The model column is the model bench of the
+same commit (start to ready at 8 MHz with the sequencer's 11 cycles at their longest).
 
 | figure | tt | slow | fast | slow_low_rc | fast_high_rc |
 |---|---|---|---|---|---|
-| code | 1621 | 1261 | 1889 | 999 | 1895 |
-| V_stop (V) | 0.809 | 0.892 | 0.736 | 1.003 | 0.631 |
+| code | 1431 | 1065 | 1785 | 897 | 1711 |
+| V_stop (V) | 0.890 | 0.969 | 0.800 | 1.049 | 0.696 |
 | SENSE at the end of precharge (V) | 1.800 | 1.620 | 1.980 | 1.620 | 1.620 |
-| start to ready (us) | 23.2 | 23.0 | 21.6 | 13.9 | 34.6 |
-| ring_en to finish (us) | 21.9 | 21.7 | 20.3 | 12.6 | 33.3 |
+| start to ready (us) | 18.48 | 18.85 | 17.85 | 13.23 | 26.23 |
+| ring_en to finish (us) | 17.15 | 17.55 | 16.61 | 11.88 | 24.89 |
 | ready, error | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
-| ngspice time (min) | 20.6 | 17.8 | 23.9 | 15.7 | 24.2 |
+| model, start to ready (us) | 18.12 | 18.60 | 17.77 | 12.77 | 25.69 |
+| transistors against model | +2.0% | +1.3% | +0.5% | +3.6% | +2.1% |
+| model code at 100 pF | 1415 | 1049 | 1775 | 871 | 1695 |
+| ngspice time (min) | 53.6 | 51.3 | 55.8 | 49.7 | 54.3 |
 
-The precharge reaches VDD within 1 mV at every corner in its four cycles of 125 ns, so a discharged
+The precharge reaches VDD within 0.1 mV at every corner in its four cycles of 125 ns, so a discharged
 100 pF electrode costs no code.
 
-The conversion time at slow is 23.0 us, over the specification's 20 us and the 18.5 us budget. The ring
-at ss, 0 C spends most of the run below 1 V, where its period is 25 to 45 ns, and t_R of 45 ns at slow
-puts V_stop at 0.89 V. A closed-form estimate from the ring bench's held-rail periods gave 21.8 us of
-ring time for this t_R, and about 18 us for t_R near 35 ns, which would cost the code at slow_low_rc
-(see doc/failures.md). fast_high_rc takes 34.6 us, the longest of all, with the lowest V_stop and the
-longest t_R. The watchdog expires after 1024 clk cycles (85 us at 12 MHz), so neither case comes near
-it.
+At slow, the corner that the specification names, start to ready takes 18.85 us, inside its 20 us and
+0.35 us over the design's 18.5 us budget. The transistors take 0.5 to 3.6% longer than the model, and
+their codes are higher by about as much (slow_low_rc 897 against 871, +3.0%), so the difference is in
+the cycle count, not in the period: the model stops about two codes early at 11.3 pF as well (agree
+bench), and the gap grows with C_sense. Only slow_low_rc lies outside 3%.
+
+fast_high_rc takes 26.2 us, over 20 us, with the lowest stop voltage (0.696 V) and the longest t_R
+(43.4 ns). tt, fast and slow_low_rc finish within 20 us. The watchdog expires after 1024 clk cycles
+(85 us at 12 MHz), so no case comes near it. The ngspice times are wall minutes of runs that shared
+eight cores with up to fifteen others.
+
+## Run of commit a4ce072 (schematic with estimated wire loads)
+
+An earlier design (ring with L 1 switching nfets and W 0.84 pfets, t_R near 45 ns at slow on the
+schematic) gave 23.2, 23.0, 21.6, 13.9 and 34.6 us from start to ready at tt, slow, fast, slow_low_rc
+and fast_high_rc on its schematic.

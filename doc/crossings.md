@@ -38,34 +38,39 @@ skew, supply and temperature.
 
 ## Reference, t_R at the default trim
 
+The ref bench runs the rcc_ref schematic on its own, with the drawn resistor's ten segments of 25.8 um
+and the extracted wire loads of its timing node and trigger (commit e5c23ec). t_R in ns:
+
 | process, temperature | 1.62 V, low RC | 1.62 V, high RC | 1.98 V, low RC | 1.98 V, high RC |
 |---|---|---|---|---|
-| ss, 0 C | 25.4 | 44.6 | 25.7 | 50.4 |
-| ss, 70 C | 26.7 | 50.6 | 29.7 | 54.6 |
-| ff, 0 C | 24.2 | 46.8 | 27.9 | 52.0 |
-| ff, 70 C | 28.2 | 55.4 | 30.0 | 54.5 |
-| sf, 0 C | 23.2 | 41.2 | 24.9 | 47.7 |
-| sf, 70 C | 24.8 | 48.2 | 28.2 | 51.6 |
-| fs, 0 C | 26.0 | 49.4 | 29.4 | 54.9 |
-| fs, 70 C | 29.6 | 59.4 | 31.9 | 57.8 |
+| ss, 0 C | 28.8 | 43.2 | 24.5 | 38.1 |
+| ss, 70 C | 29.6 | 44.3 | 26.0 | 40.7 |
+| ff, 0 C | 25.6 | 39.7 | 23.3 | 37.8 |
+| ff, 70 C | 26.5 | 41.4 | 24.9 | 40.0 |
+| sf, 0 C | 26.3 | 39.8 | 23.0 | 36.0 |
+| sf, 70 C | 27.0 | 40.8 | 24.4 | 38.5 |
+| fs, 0 C | 27.9 | 42.9 | 24.6 | 39.7 |
+| fs, 70 C | 28.8 | 44.5 | 26.3 | 42.3 |
 
-t_R spans 23.2 to 59.4 ns, a ratio of 2.56. R and C set most of it (x1.76 between ss, 0 C, 1.62 V with low and with
-high R and C); process, temperature and supply add the rest, and the skews move it by less than 11%.
-In every run ref rose once, held through the hold phase and cleared in the next window.
+t_R spans 23.0 to 44.5 ns, a ratio of 1.94 (2.56 with the longer resistor of commit 8bf53a2). R and C
+set most of it (x1.50 between ss, 0 C, 1.62 V with low and with high R and C), since the trigger's own
+delay, which R and C do not move, is now a larger share. In every run REF stayed under 0.1 VDD in the
+window before its expiry and over 0.9 VDD through the hold phase. The extracted core reads 2.3 to 3.5%
+longer at the five corners (ref_core bench).
 
 ## Whole conversions
 
-The convert bench (11.3 pF, then 22 pF, clk at 10 MHz, logic in d_cosim) at the two crossings where the
-level shifter and the reference are hardest pressed.
+The convert bench (11.3 pF, then 22 pF, clk at 10 MHz, logic in d_cosim) on the extracted core of commit
+e5c23ec at the two crossings where the level shifter and the reference are hardest pressed.
 
 | crossing | code, 11.3 pF | V_stop (V) | ready, finish edges | code, 22 pF | V_stop, 22 pF (V) |
 |---|---|---|---|---|---|
-| fs, 0 C, 1.62 V, high R and C | 123 | 0.738 | 1, 1 | 235 | 0.744 |
-| sf, 70 C, 1.98 V, low R and C | 131 | 0.811 | 1, 1 | 249 | 0.822 |
+| fs, 0 C, 1.62 V, high R and C | 169 | 0.797 | 1, 1 | 325 | 0.799 |
+| sf, 70 C, 1.98 V, low R and C | 157 | 0.992 | 1, 1 | 301 | 0.997 |
 
 Both conversions end with one finish edge and the counted code latched. At fs, 0 C, 1.62 V the stop
-voltage of 0.738 V lies only 38 mV above the 0.7 V rail where the extracted shifter stops, so the
-conversion completes, but with less than the 100 mV margin.
+voltage of 0.797 V lies 97 mV above the 0.7 V rail, the lowest at which the shifter was seen to toggle
+there, and it stopped at 0.6 V, so a margin of 100 mV is not shown.
 
 ## Time steps
 
@@ -80,4 +85,5 @@ by more than 1% (V_stop by 2 mV); the ring's C_p at its two lowest rails moved b
 | ring | tt and fast, schematic | fmax, every held-rail period and the VDD energy within 0.63%; C_p moved 2.1% at 0.5 V and 1.1% at 0.6 V |
 | ref | tt, schematic | t_R 39.252, 39.249 ns |
 
-The expiry, core and conv100 benches have not been run at half their step.
+These half-step runs are of earlier designs and were not repeated for the lighter ring and the
+re-centred reference. The expiry, core and conv100 benches have not been run at half their step.
