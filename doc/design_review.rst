@@ -227,7 +227,7 @@ point. E1 to E3 came from a reading of the specification, the revised plan and t
        about 41 ns at slow. A reference trigger that commits faster (a shorter late margin) widens both
        margins.
      - convert's vstop at slow_low_rc at 11.3 and 22 pF. The model bench prints v_finish_v and
-       v_finish_22p_v beside v_stop_v. At commit e5c23ec, slow_low_rc: finish edges 1.053 and 1.055 V
+       v_finish_22p_v beside v_stop_v. At commit e5c23ec, slow_low_rc: finish edges 1.052 and 1.055 V
        against a crossing of 1.026 V (model); the late margin stayed at 4.8 ns there after the trigger's
        SO, X and Y wiring was cut.
    * - E3

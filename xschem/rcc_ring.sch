@@ -12,7 +12,7 @@ C {opin.sym} -400 -280 0 0 {name=p5 lab=TAPA}
 C {opin.sym} -400 -250 0 0 {name=p6 lab=TAPB}
 T {Rail VRING is the sense electrode itself; pfet wells sit on VRING} -400 -220 0 0 0.2 0.2 {}
 T {NAND3: loop input N6, RING_EN and FINISH_N at VDD} 0 -420 0 0 0.2 0.2 {}
-T {Each pull-down is a switching nfet over a series nfet gated by VRING. The series device sets the speed and adds no switched gate charge, so the switching nfet stays short. The sizes were set on the schematic with the drawn wiring (2.4 fF on each stage node, 5 fF on each tap).} 500 -420 0 0 0.2 0.2 {}
+T {Each pull-down is a switching nfet over a series nfet gated by VRING. The series device adds no switched gate charge, so the switching nfet stays short. At VDD the output shares its charge with the series node as the switching nfet turns on, so the series length trims the speed only weakly. The sizes were set on the schematic with the drawn wiring (2.1 to 2.4 fF on each stage node, 5 fF on each tap).} 500 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP0A L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

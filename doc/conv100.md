@@ -18,7 +18,7 @@ same commit (start to ready at 8 MHz with the sequencer's 11 cycles at their lon
 | start to ready (us) | 18.48 | 18.85 | 17.85 | 13.23 | 26.23 |
 | ring_en to finish (us) | 17.15 | 17.55 | 16.61 | 11.88 | 24.89 |
 | ready, error | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
-| model, start to ready (us) | 18.12 | 18.60 | 17.77 | 12.77 | 25.69 |
+| model, start to ready (us) | 18.11 | 18.60 | 17.77 | 12.77 | 25.69 |
 | transistors against model | +2.0% | +1.3% | +0.5% | +3.6% | +2.1% |
 | model code at 100 pF | 1415 | 1049 | 1775 | 871 | 1695 |
 | ngspice time (min) | 53.6 | 51.3 | 55.8 | 49.7 | 54.3 |

@@ -93,7 +93,7 @@ loads before the core was drawn; the model rows were not run on it.
 | ring frequency at VDD, 0 and 70 C | at most 400 MHz | 364.8 MHz | 363.3 MHz | fast, 0 C | ring, core | met |
 | ring start-up, 0 and 70 C | 1 | 1 | 1 | every corner | ring | met |
 | expiry sweep monotonic, full-swing ref and shadow | 1, 0.9 of VDD | 1, 1.00 | 1, 1.000 (also at slow_low_rc and fast_high_rc) | tt | expiry | met |
-| stop-voltage shift by mismatch, 20 samples | within 40 mV | | run by CI only | slow | mismatch | CI |
+| stop-voltage shift by mismatch, 20 samples | within 40 mV | | -15.2 to 15.6 mV (CI run of commit 71c4794) | slow | mismatch | met |
 | energy, second of two 11.3 pF conversions | at most 120 pJ | 140.9 pJ | 198.3 pJ | tt | energy | missed |
 | INL, 11.3 to 100 pF, endpoint fit | at most 1% FS | | 0.244% (model) | slow_low_rc | model | met |
 | noise at 11.3 pF | at most 0.15 pF | | 0.061 pF (model) | slow_low_rc | model | met |
@@ -162,7 +162,7 @@ estimates from .noise of a ring stage and of the reference at their switching po
 periodic noise analysis, and stay under 0.004 pF at every corner.
 
 The finish edge comes before the held-rail crossing by the late margin, which at slow_low_rc is several
-measured windows, so it lies 27 mV above the crossing there (1.053 against 1.026 V).
+measured windows, so it lies 27 mV above the crossing there (1.052 against 1.026 V).
 
 The plots below are from `make sweep` of commit 7757a69 and have not been redrawn for this design.
 
@@ -189,7 +189,7 @@ Model, 100 pF, start to ready at clk 8 MHz with the sequencer's 11 cycles at the
 
 | corner | tt | slow | fast | slow_low_rc | fast_high_rc |
 |---|---|---|---|---|---|
-| start to ready (us) | 18.12 | 18.60 | 17.77 | 12.77 | 25.69 |
+| start to ready (us) | 18.11 | 18.60 | 17.77 | 12.77 | 25.69 |
 | code at 100 pF | 1415 | 1049 | 1775 | 871 | 1695 |
 
 The specification's 20 us holds at slow with 1.4 us of margin. fast_high_rc, with the lowest stop voltage
@@ -205,8 +205,8 @@ and the longest t_R, takes 25.7 us. `make conv100` on the extracted transistors 
 | t_R, default trim | 24.9 to 43.2 ns; 43.2 ns at slow (ref bench, schematic); the extracted core reads 2.3 to 3.5% longer (ref_core bench) | 26.4 to 45.7 ns; 45.7 ns at slow | ref bench (schematic); model bench |
 
 The schematic of the reference carries the drawn resistor's ten res_high_po_0p35 segments and the
-extracted wiring of its timing node and trigger, and its t_R lies within 3% of the extracted core's at
-each corner (ref bench against ref_core, commit 14c56ea with a 252 um resistor). The trim plot below is
+extracted wiring of its timing node and trigger, and its t_R lies 2.3 to 3.5% under the extracted
+core's at each corner (ref bench against ref_core). The trim plot below is
 from commit 7757a69 and has not been redrawn.
 
 ![t_R against trim](t_r_trim.png)
@@ -261,6 +261,6 @@ These rows miss and stay on `signoff/pending` with their figures: the energy, an
 
 Against the design's own budgets, beyond the specification's limits: on the transistors the code is 105
 or more and the finish edge lies between 0.688 and 1.045 V at every corner, as budgeted. The model puts
-the code at slow_low_rc two codes lower (103) and its finish edge at 1.053 V. C_p at 1 V reaches 49.6 fF
+the code at slow_low_rc two codes lower (103) and its finish edge at 1.052 V. C_p at 1 V reaches 49.6 fF
 at ff, 1.98 V, 70 C against 49 fF, the taps carry 4.6 and 6.1 fF against 2 fF, and the 100 pF time at
 slow is 18.60 us in the model and 18.85 us on the transistors against 18.5 us.

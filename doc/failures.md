@@ -525,7 +525,9 @@ build/extracted/rcc_core.spice.
   at every corner (ref --schematic against ref_core, resistor of 236 um).
 - The model bench on the drawn core with the lighter ring gave code 101 at slow_low_rc with the finish
   edge at 1.061 V (resistor 236 um) and 103 at 1.053 V (252 um), against the 105 and 1.05 V that the
-  code row's margin needs. The resistor is 258 um in ten segments of 25.8 um.
+  code row's margin needs. At 258 um (ten segments of 25.8 um) the model still gives 103 at 1.052 V,
+  since the code steps by two there, while the convert bench on the transistors gives 105 with the
+  finish edge at 1.041 V (1.045 V at 22 pF). The resistor stays at 258 um.
 
 ## Lighter ring: the series device does not set the speed at VDD
 
