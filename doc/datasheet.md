@@ -250,7 +250,7 @@ gate, about 0.19 pJ a clk cycle at tt by OpenSTA, is not in the figure. The ener
 | fault | slip | caught by |
 |---|---|---|
 | switch_precharge_width | precharge pfet entered as W = 4 for W = 16 (four fingers) | model INL: 100 pF no longer reaches VDD in four cycles at 12 MHz (V_high 1.13 V at slow) |
-| top_release_swapped | REL and REL_N swapped on the switch instance at the top level | function at tt: no finish, no ready |
+| top_release_swapped | REL and REL_N swapped on the switch instance at the top level | code at tt: the ring runs on VRING alone and the conversion ends at code 4 (CI run of commit 71c4794, fault folder) |
 | ring_open_via | a drain via of the NAND3 pfet left out of the layout | LVS of the drawn core |
 | logic_ring_en_with_release | ring_en raised on the edge that releases tc_rst_n and the counter clear | logic bench: release order |
 
