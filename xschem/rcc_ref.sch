@@ -13,7 +13,7 @@ C {ipin.sym} -400 -400 0 0 {name=p6 lab=TRIM1}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=TRIM2}
 C {opin.sym} -400 -320 0 0 {name=p8 lab=REF}
 T {TIMING RESISTOR} -400 -1000 0 0 0.4 0.4 {}
-T {ten res_high_po_0p35 segments of 25.8 um in series, as drawn: t_R near 45 ns at slow on the drawn core with trim 100, where the code at slow_low_rc holds 105} -400 -970 0 0 0.2 0.2 {}
+T {ten res_high_po_0p35 segments of 25.8 um in series, as drawn: t_R near 46 ns at slow on the drawn core with trim 100, where the transistors give code 105 at slow_low_rc} -400 -970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -380 -880 0 0 {name=R1 L=25.8 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -380 -910 0 0 {name=lr1 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} -380 -850 0 0 {name=lr2 sig_type=std_logic lab=RJ1}

@@ -93,7 +93,7 @@ C {lab_pin.sym} 520 -130 0 0 {name=l35 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 520 -70 0 0 {name=l36 sig_type=std_logic lab=NR1}
 C {lab_pin.sym} 480 -100 0 0 {name=l37 sig_type=std_logic lab=N0}
 C {lab_pin.sym} 520 -100 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {L=0.5: sets the speed with the series device; L=0.8 was 20% slower at VDD and C_p(1 V) 3 fF higher} 540 -60 0 0 0.2 0.2 {}
+T {L=0.5: with the charge it shares into the series node it sets the fall at VDD; its gate is 1.8 fF of switched charge against 3.5 fF at L=1} 540 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 50 0 0 {name=MN1R L=2.8 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
