@@ -115,14 +115,12 @@ test: pytest signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 # PLOTS
-# Drawn from make sweep and the last make test, with the ref bench run here at the five corners; the
-# PNGs in doc/ are generated and committed with this script.
+# Drawn from make sweep and the last make test; the PNGs in doc/ are generated and committed with this script.
 RUNS := build/signoff/rawcapcount/spec
 plots:
 	python3 -m pip install --quiet matplotlib
-	signoff sim $(CONFIG) ref --corner $(CORNERS) -j 5 --out build/plots/ref
 	PYTHONPATH=. python3 scripts/plots.py --model build/sweep/model/spec/model --sweep build/sweep/agree/spec/agree \
-	    --ref build/plots/ref/spec/ref --energy $(RUNS)/energy/tt --revision $$(cat build/revision.sweep) --out doc
+	    --energy $(RUNS)/energy/tt --revision $$(cat build/revision.sweep) --out doc
 
 # The energy plot alone, from an energy bench folder at tt (ENERGY, with the commit that ran it in REVISION).
 energy-plot:

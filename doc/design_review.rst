@@ -303,3 +303,10 @@ point. E1 to E3 came from a reading of the specification, the revised plan and t
      - low
      - Each row names the run that covers it now.
      - Reading the table against the runs it names.
+   * - E10
+     - The datasheet showed the schematic's binary trim plot; doc/crossings.md called its converted
+       crossings the reference's hardest.
+     - low
+     - Plot withdrawn; trim row: monotonic, not binary-weighted, on the drawn core; shortest-t_R
+       crossing named as not converted.
+     - Reading both documents.

@@ -1,4 +1,4 @@
-"""Datasheet plots from the run folders of the model, agree, ref and energy benches, each drawn when its folder is given."""
+"""Datasheet plots from the run folders of the model, agree and energy benches, each drawn when its folder is given."""
 
 import argparse
 import csv
@@ -86,22 +86,6 @@ def ring_periods(model, out, revision):
     save(figure, out, f"Held-rail ring period and t_R, extracted core (model bench, {revision})")
 
 
-# REFERENCE TRIM
-
-def trim_curves(ref, out, revision):
-    figure, axis = plt.subplots(figsize=(6, 4))
-    codes = [f"{code:03b}" for code in range(8)]
-    for corner in CORNERS:
-        values = printed(ref / corner / "run.log")
-        axis.plot(range(8), [values[f"t_r_ns_trim{code}"] for code in codes], marker="o", markersize=3, label=corner)
-    axis.set_xticks(range(8), codes)
-    axis.set_xlabel("trim[2:0] (default 100)")
-    axis.set_ylabel("t_R (ns)")
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7)
-    save(figure, out, f"Reference delay against trim, schematic (ref bench, {revision})")
-
-
 # ENERGY
 
 def energy_bars(energy, out, revision):
@@ -122,20 +106,17 @@ def energy_bars(energy, out, revision):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", type=Path, help="model bench folder with a folder a corner")
-    parser.add_argument("--ref", type=Path, help="ref bench folder with a folder a corner")
     parser.add_argument("--energy", type=Path, help="energy bench folder at tt")
     parser.add_argument("--sweep", type=Path, help="agree bench folder of make sweep")
     parser.add_argument("--revision", required=True)
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args()
-    if not (args.model or args.ref or args.energy):
-        parser.error("give at least one of --model, --ref and --energy")
+    if not (args.model or args.energy):
+        parser.error("give at least one of --model and --energy")
     if args.model:
         code_curves(args.model, args.sweep, args.out / "code_vs_csense.png", args.revision)
         inl_curves(args.model, args.out / "inl.png", args.revision)
         ring_periods(args.model, args.out / "ring_period.png", args.revision)
-    if args.ref:
-        trim_curves(args.ref, args.out / "t_r_trim.png", args.revision)
     if args.energy:
         energy_bars(args.energy, args.out / "energy.png", args.revision)
 

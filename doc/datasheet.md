@@ -25,7 +25,7 @@ another commit, it is of the CI run of commit 97a9b16 on a clean clone.
 | clk | in | clk | 8 to 12 MHz |
 | rst_n | in | async | reset, synchronised inside; clk must have a low phase while rst_n is low |
 | start | in | clk | one-cycle request, taken only while the converter waits |
-| trim[2:0] | in | static | reference capacitor trim, 3'b100 by default |
+| trim[2:0] | in | static | reference capacitor trim, 3'b100 by default; on the drawn core t_R rises monotonically with the code but is not binary-weighted (TRIM2 is worth less than four TRIM0 steps), as an off group's floating plate still couples through its wiring (a run of the extracted reference at tt at each code; no project bench runs the trim on the extracted core) |
 | code[15:0] | out | clk | latched count, valid while ready is high; 16'hFFFF while error is high |
 | ready | out | clk | high from the code latch until the next start |
 | error | out | clk | watchdog expired or counter saturated |
@@ -215,9 +215,7 @@ takes 25.9 us. `make conv100` (doc/conv100.md) was not rerun on this core.
 The schematic of the reference carries the drawn resistor's ten res_high_po_0p35 segments and the
 extracted wiring of its timing node and trigger, and its t_R lies 2.3 to 3.5% under the extracted
 core's at each corner (ref bench against ref_core, with the 258 um resistor; not rerun at 245 um).
-The trim and ring-period plots below are from commit 7757a69 and have not been redrawn.
-
-![t_R against trim](t_r_trim.png)
+The ring-period plot below is from commit 7757a69 and has not been redrawn.
 
 ![held-rail ring period](ring_period.png)
 
