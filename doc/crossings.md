@@ -86,7 +86,7 @@ longer at the five corners (ref_core bench).
 The convert bench (11.3 pF, then 22 pF, clk at 10 MHz, logic in d_cosim) on the extracted core of commit
 e5c23ec at two crossings: fs, 0 C, 1.62 V, high R and C, where the level shifter is hardest pressed, and
 sf, 70 C, 1.98 V, low R and C. The shortest-t_R crossing (sf, 0 C, 1.98 V, low R and C, 23.0 ns in the
-table above), which stops the ring highest, was not converted.
+table above), where the ring would stop highest, was not converted.
 
 | crossing | code, 11.3 pF | V_stop (V) | ready, finish edges | code, 22 pF | V_stop, 22 pF (V) |
 |---|---|---|---|---|---|
